@@ -1,0 +1,47 @@
+# Every layout, netlist and view is built from source into build/.
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
+export KLAYOUT_PATH
+PYTHON ?= python3
+KLAYOUT := klayout -zz
+
+PRIMITIVES := guard_ring cap_array
+LIBRARY := $(wildcard sg13g2_primitives/*.py)
+
+GDS := $(PRIMITIVES:%=build/gds/%.gds)
+SPICE := $(PRIMITIVES:%=build/spice/%.spice)
+
+.PHONY: all layouts netlists kit test unit signoff clean
+.DELETE_ON_ERROR:
+
+all: layouts netlists
+
+layouts: $(GDS)
+netlists: $(SPICE)
+
+build/gds/%.gds: $(LIBRARY) | kit
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r sg13g2_primitives/build.py -rd cell=$* -rd out=$@
+
+build/spice/%.spice: $(LIBRARY)
+	@mkdir -p $(@D)
+	$(PYTHON) -m sg13g2_primitives.schematic $* > $@
+
+# The kit's .spiceinit builds its paths from $PDK_ROOT/$PDK, so a wrong PDK stops here.
+kit:
+	@test -f $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/psp103.osdi || \
+	  { echo "missing $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/psp103.osdi (PDK=$(PDK))" >&2; exit 1; }
+
+test: unit signoff
+
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all | kit
+	signoff run signoff/primitives.toml
+	signoff run signoff/gmc_filter.toml
+
+clean:
+	rm -rf build
