@@ -7,7 +7,7 @@ export KLAYOUT_PATH
 PYTHON ?= python3
 KLAYOUT := klayout -zz
 
-PRIMITIVES := guard_ring cap_array
+PRIMITIVES := guard_ring
 LIBRARY := $(wildcard sg13g2_primitives/*.py)
 
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
