@@ -1,0 +1,126 @@
+Design review
+=============
+
+Each row is a fault that a review of the plan found before the part was
+built, with the case that shows it, how bad it is, what we changed (or why
+we did not), and the test or run that shows it gone. "Not built yet" means
+that no test covers the row today, and the row stays open in
+``signoff/pending`` through the part it belongs to.
+
+First review of the plan
+------------------------
+
+The first review saw only the requirements and the plan. It worked its
+cases with hand calculations, numpy models of the ladder and short ngspice
+runs of single input paths. No whole OTA, CMFB or layout was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - DR-1
+     - The first CI estimate came to 124 CPU minutes (142 with the fault
+       rebuilds), 62 to 71 minutes on 2 cores, because every bench tuned
+       on its own and nine corners ran.
+     - CI refuses every landing
+     - Tune once per ngspice run and do every analysis at that vtune. The
+       Monte Carlo rows share the 30 samples of the response bench. Six
+       corners run in CI, the other crossings once outside it.
+     - Not built yet. Each bench is to be timed on 2 cores and the table
+       kept in ``doc/ci_time.rst``.
+   * - DR-2
+     - The attenuator fault (M2 at half width) raises the retuned third
+       harmonic of X1 only 3.5 to 5.4 times, so the filter may still read
+       0.3 to 0.5 % THD with the fault. Only ff_cold comes near 1.5 %.
+     - The planted fault may not be caught
+     - M2 is drawn at twice the width of M1 at the same length, so half
+       width is a legal device. The sizing predicts the faulted THD at
+       every corner and the faulted thd bench is run before the sizing is
+       frozen. If no corner fails, the fault is a listed miss. The pairs
+       are never moved toward weak inversion to catch it.
+     - Not built yet (signoff's faults check, and a sizing test against
+       the thd bench at tt).
+   * - DR-3
+     - With the top plate of C1a joined to that of C3a and Gm retuned,
+       the response is monotonic, so the ripple read to the -0.5 dB edge
+       is 0.50 dB by construction while the attenuation at 100 kHz falls
+       to 10 to 23 dB.
+     - The planted fault is not caught by its named row
+     - The ripple entry stays as named and becomes a listed miss if it
+       survives. A second entry holds the same patch against
+       ``attenuation_100k_db``. The edge and ripple definitions stay.
+     - Not built yet (a scipy test of the shorted ladder, and the faults
+       check on both entries).
+   * - DR-4
+     - At ss_hot with MIM wcs the pair gate sits near 0.65 V and needs
+       about 0.59 V of gate-source voltage, so the tail gets 0.1 V or less
+       and Gm tops out near 5.2e-8 A/V against 6.6e-8 needed (edge at most
+       23.5 kHz). At sf_cold the level shift is 0.47 to 0.53 V.
+     - Breaks ``vtune_v`` and ``edge_error_pct``
+     - The pair is sized from THD and headroom together (about 0.5 um by
+       20 um). Followers run at 0.2 uA or more with long narrow devices.
+       The tail is a single device unless the stack table allows a
+       cascode. The sizing computes every branch's stack at every corner
+       and fails below 50 mV above saturation.
+     - Not built yet (an OTA operating point at the tuned vtune at every
+       CI corner, and the response bench at tt and ss_hot).
+   * - DR-5
+     - Each attenuator input adds about 92 fF, so each node carries about
+       184 fF more than its MIM (18 % of C1, 27 % of C3). At fixed Gm the
+       edge falls from 30.5 to 24.6 kHz. A model of MIM and wiring alone
+       misses by 24 %, and one without the OTA output conductance misses
+       the edge by 1.6 % at 40 dB OTA gain and 3.4 % at 34 dB.
+     - The cross-check fails a correct filter and Gm is sized wrong
+     - An ota_ac bench measures input and output capacitance and output
+       conductance at the tuned bias, and sizing and the cross-check add
+       them to every node. Gm centres near 7.4e-8 A/V. The 2 % and 0.5 dB
+       limits stay.
+     - Not built yet (the cross-check at tt on the extracted netlist, and
+       cases with the device capacitance or the conductance removed).
+   * - DR-6
+     - Five OTAs add 2.29 times the noise of one, the kit's attenuation is
+       6.3 to 6.8 rather than 5.4, and one input path alone gives
+       498 uVrms at tt, so the filter comes to about 1 mVrms.
+     - Breaks the noise stretch row
+     - An analytic estimate by the method of the noise paper. The unit
+       cell and Gm are chosen for the best noise that the area row allows,
+       with the array over the OTAs. The row stays printed as unmet with
+       its best figure if it cannot be met.
+     - Not built yet (``gmc_filter/noise.py`` against ``.noise`` at tt and
+       ss_hot, within 2 dB).
+   * - DR-7
+     - The level shifters alone give an output offset sigma of 14.4 mV
+       (eight 1 by 10 um PMOS devices per OTA, weight 0.5, five OTAs), so
+       3 sigma is 43 mV, and 30 samples exceed 40 mV for half of the seeds.
+     - Breaks the offset stretch row
+     - A mismatch budget in the sizing with the kit's Pelgrom
+       coefficients, the ladder weights and the kit's attenuation, aiming
+       at 30 mV for 3 sigma, with long followers.
+     - Not built yet (the analytic sigma against the 30-sample Monte
+       Carlo at tt, within 20 %).
+   * - DR-8
+     - A 3-cell capacitor in a 4 by 4 array cannot have its centroid at
+       the centre. The best is 1/6 pitch off in x and in y, so a placer
+       test that demands zero offset fails.
+     - Costs time
+     - The generator prints each capacitor's centroid offset, and the a
+       and b halves are mirror images about the array's vertical centre
+       line.
+     - ``tests/test_cap_array.py`` reads the centroids back from the GDS
+       (at most 1/6 pitch, a and b mirrored) and fails a case with two
+       cells swapped.
+   * - DR-9
+     - The machine sets ``PDK=sky130A`` and the kit's ``.spiceinit`` builds
+       its model and OSDI paths from ``$PDK_ROOT/$PDK``, so a plain
+       ngspice run cannot open ``psp103.osdi``.
+     - Every simulation outside signoff stops
+     - The Makefile, ``.ci/run`` and ``benches/ngspice.py`` set or check
+       ``PDK=ihp-sg13g2`` and look for ``psp103.osdi`` before any
+       simulation.
+     - ``tests/test_ngspice.py``: a run and ``make kit`` with ``PDK=nokit``
+       exit non-zero and name the missing file.

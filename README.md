@@ -1,0 +1,56 @@
+# SG13G2 primitives and gm-C anti-aliasing filter
+
+We are building a fully differential gm-C anti-aliasing filter for a
+cavitation-monitoring ASIC on IHP SG13G2. It is a third-order Chebyshev
+low-pass whose ripple-band edge is tuned to 30 kHz, for 1.08 to 1.32 V,
+-40 to 125 C, 50 uA and 0.04 mm2. The filter is drawn from `sg13g2_primitives`,
+our own Python library of layout primitives (guard rings, unit-capacitor
+arrays, and next the common-centroid pair and cascoded mirror), which places
+and wires the kit's SG13_dev PCells with KLayout. The library carries no
+filter-specific choice, because the preamplifier and shaper of the next
+release are built from it too.
+
+## Commands
+
+On a fresh machine of this project's kind:
+
+```
+make         # every layout, netlist and view, from source, into build/
+make test    # unit tests, then signoff on both configurations
+```
+
+`.ci/run` installs the Python packages in `requirements.txt`, checks the
+tools and the kit, and calls `make test`. It ends by printing
+`signoff/pending`, the list of items that are open now.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| KLayout with the kit's SG13_dev PCells | drawing (`klayout -zz -r`) |
+| ngspice with the kit's PSP models | benches |
+| Magic and Netgen | extraction and LVS, run by `signoff` |
+| `signoff` | the project's sign-off |
+| Python 3.11 with klayout, numpy, scipy, jinja2, pytest | generators, checks and tests |
+
+`signoff run signoff/NAME.toml` judges what `make` built. Only a last line
+of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
+failed is listed in `signoff/pending` with its reason.
+
+The kit lives in `$PDK_ROOT/ihp-sg13g2`. The machine sets `PDK` to another
+kit, so the Makefile and `.ci/run` set `PDK=ihp-sg13g2` and stop with the
+name of the missing file when `psp103.osdi` is not found.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `sg13g2_primitives/` | the layout library, one cell generator per file |
+| `gmc_filter/` | filter synthesis, sizing, netlists and layout |
+| `xschem/` | symbols and testbench schematics |
+| `benches/` | ngspice decks and their runner |
+| `checks/` | the project's own layout and response checks |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `views/` | LEF and Verilog-A views |
+| `doc/` | design notes and `design_review.rst` |
+| `tests/` | unit tests, `cases/` (inputs we write), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
