@@ -7,8 +7,15 @@ export KLAYOUT_PATH
 PYTHON ?= python3
 KLAYOUT := klayout -zz
 
-PRIMITIVES := guard_ring
+PRIMITIVES := guard_ring guard_ring_ntap
 LIBRARY := $(wildcard sg13g2_primitives/*.py)
+
+# signed-off instances drawn by another cell's generator, with their parameters
+GENERATOR_guard_ring_ntap := guard_ring
+PARAMS_guard_ring_ntap := {"kind": "ntap"}
+
+generator = $(or $(GENERATOR_$(1)),$(1))
+params = $(if $(PARAMS_$(1)),'$(PARAMS_$(1))')
 
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice)
@@ -23,11 +30,12 @@ netlists: $(SPICE)
 
 build/gds/%.gds: $(LIBRARY) | kit
 	@mkdir -p $(@D)
-	$(KLAYOUT) -r sg13g2_primitives/build.py -rd cell=$* -rd out=$@
+	$(KLAYOUT) -r sg13g2_primitives/build.py -rd cell=$(call generator,$*) -rd out=$@ \
+	  $(if $(PARAMS_$*),-rd params=$(call params,$*))
 
 build/spice/%.spice: $(LIBRARY)
 	@mkdir -p $(@D)
-	$(PYTHON) -m sg13g2_primitives.schematic $* > $@
+	$(PYTHON) -m sg13g2_primitives.schematic $(call generator,$*) $(call params,$*) > $@
 
 # The kit's .spiceinit builds its paths from $PDK_ROOT/$PDK, so a wrong PDK stops here.
 kit:

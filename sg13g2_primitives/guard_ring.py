@@ -5,8 +5,13 @@ import klayout.db as db
 from sg13g2_primitives import kit, mos
 
 KINDS = ("ptap", "ntap")
-PORTS = ("d", "g", "s", "vss")
-DEFAULTS = {"size": 20.0, "net": "vss", "w": 2.0, "l": 1.0}
+DEFAULTS = {"size": 20.0, "kind": "ptap", "w": 2.0, "l": 1.0}
+
+# the test instance's ring net and device for each kind of ring
+INSTANCE = {
+    "ptap": {"name": "guard_ring", "net": "vss", "device": "nmos"},
+    "ntap": {"name": "guard_ring_ntap", "net": "vdd", "device": "pmos"},
+}
 
 
 def ring_width(rules):
@@ -72,30 +77,33 @@ def add_pin(layout, cell, metal, box, net):
 
 
 def check(params):
-    unknown = set(params) - set(DEFAULTS)
+    unknown = set(params) - set(DEFAULTS) - {"net"}
     if unknown:
         raise kit.KitError(f"guard_ring has no parameter {', '.join(sorted(unknown))}")
     values = dict(DEFAULTS, **params)
+    if values["kind"] not in KINDS:
+        raise kit.KitError(f"guard ring kind must be one of {', '.join(KINDS)}, not {values['kind']!r}")
     for name in ("size", "w", "l"):
         values[name] = kit.positive_um(name, values[name])
-    kit.net_name("net", values["net"], allowed={"vss"})
+    expected = INSTANCE[values["kind"]]["net"]
+    values["net"] = kit.net_name("net", values.get("net", expected), allowed={expected})
     if values["size"] < values["w"] + values["l"] + 6:
         raise kit.KitError(f"a {values['size']} um ring cannot hold the {values['w']} by {values['l']} um device")
     return values
 
 
-def draw(layout, size, net, w, l):
-    """The signed-off instance: a ring of inner size `size` around one NMOS whose body it ties."""
-    rules = kit.Kit()
-    top = layout.create_cell("guard_ring")
-    device = mos.transistor(layout, "nmos", w, l)
+def draw(layout, size, kind, net, w, l):
+    """The signed-off instance: a ring of inner size `size` around one transistor whose body it ties."""
+    instance = INSTANCE[kind]
+    top = layout.create_cell(instance["name"])
+    device = mos.transistor(layout, instance["device"], w, l)
     device_box = device.cell.dbbox()
     dx = round(-device_box.center().x, 3)
     dy = round(-device_box.center().y, 3)
     top.insert(db.DCellInstArray(device.cell.cell_index(), db.DTrans(dx, dy)))
 
     half = size / 2
-    add_ring(layout, top, db.DBox(-half, -half, half, half), net, "ptap")
+    add_ring(layout, top, db.DBox(-half, -half, half, half), net, kind)
 
     # each terminal is brought out on a Metal1 pin above its own strip
     for name, box in device.terminals.items():
@@ -103,10 +111,11 @@ def draw(layout, size, net, w, l):
     return top
 
 
-def schematic(size, net, w, l):
+def schematic(size, kind, net, w, l):
+    instance = INSTANCE[kind]
     return (
-        f"* guard_ring: {size:g} um ptap ring tied to {net} around one NMOS\n"
-        f".subckt guard_ring d g s {net}\n"
-        + mos.spice_line("XM1", "d", "g", "s", net, "nmos", w, l)
+        f"* {instance['name']}: {size:g} um {kind} ring tied to {net} around one {instance['device'].upper()}\n"
+        f".subckt {instance['name']} d g s {net}\n"
+        + mos.spice_line("XM1", "d", "g", "s", net, instance["device"], w, l)
         + ".ends\n"
     )

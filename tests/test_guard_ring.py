@@ -7,9 +7,10 @@ from conftest import build_layout
 from sg13g2_primitives import guard_ring, kit
 
 
-def test_ring_is_closed_and_labelled(tmp_path):
+@pytest.mark.parametrize("params, net", [({}, "vss"), ({"kind": "ntap"}, "vdd")])
+def test_ring_is_closed_and_labelled(tmp_path, params, net):
     out = tmp_path / "guard_ring.gds"
-    result = build_layout("guard_ring", str(out))
+    result = build_layout("guard_ring", str(out), params)
     assert result.returncode == 0, result.stderr
     layout = db.Layout()
     layout.read(str(out))
@@ -25,7 +26,10 @@ def test_ring_is_closed_and_labelled(tmp_path):
     assert any(polygon.holes() == 1 for polygon in metal.each())
 
     texts = {shape.text.string for shape in top.shapes(layout.layer(*rules.layer("Metal1", "text"))).each()}
-    assert texts == {"d", "g", "s", "vss"}
+    assert texts == {"d", "g", "s", net}
+    if net == "vdd":
+        well = db.Region(top.begin_shapes_rec(layout.layer(*rules.layer("NWell")))).merged()
+        assert well.count() == 1 and (well.bbox() & rings[0].bbox()) == rings[0].bbox()
 
 
 def test_unknown_pcell_name_fails(tmp_path):
@@ -41,6 +45,8 @@ def test_unknown_pcell_name_fails(tmp_path):
     ({"size": -20}, "positive"),
     ({"size": "twenty"}, "number"),
     ({"net": "vdd"}, "not a known net"),
+    ({"kind": "ntap", "net": "vss"}, "not a known net"),
+    ({"kind": "nwell"}, "kind must be one of"),
     ({"colour": 1}, "no parameter colour"),
     ('{"size": 20', "not JSON"),
     ({"size": 5}, "cannot hold"),
