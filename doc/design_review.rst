@@ -124,3 +124,132 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
        simulation.
      - ``tests/test_ngspice.py``: a run and ``make kit`` with ``PDK=nokit``
        exit non-zero and name the missing file.
+
+Second review of the plan
+-------------------------
+
+The second review read the plan and the specification and simulated
+nothing. We ran the shortest case that shows each fault. The changes that
+follow from it are in ``doc/gmc_filter.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - SR-1
+     - The output is the bare ladder node v3. A 0.5 pF sampling capacitor a
+       side reset at 200 kHz drops the DC gain from 0.500 to 0.374 and the
+       edge to 28.4 kHz. Even as a fixed 0.5 pF it leaves 0.79 dB of ripple
+       after Gm is retuned to a 30 kHz edge. No bench has a load, so every
+       row passes while the filter fails in its use. The case holds.
+     - Breaks the filter in its application
+     - Output buffers inside ``gmc_filter`` with their common mode set by
+       feedback, the band-pass load stated under the ports, and 0.5 pF on
+       every filter bench. Not built yet.
+     - ``benches/studies/ladder_load.sp`` shows the case. The response
+       bench with its load is not built yet.
+   * - SR-2
+     - The start-up bench has no differential input and looks only at v3.
+       If X2's common-mode loop hangs with vL at vss, X4 and X5 still hold
+       v3 at vcm with zero differential output, which is the healthy final
+       value, so ``startup_ms`` passes. The case holds by the ladder's node
+       equations.
+     - The row misses the fault it was added for
+     - A 200 mV differential DC input through the ramp, with the final
+       value taken from the response bench and not from an operating
+       point. Not built yet.
+     - ``benches/studies/second_review/latch_toy_*.cir`` show the hang in
+       a behavioural ladder. The start-up bench is not built yet.
+
+Review of the output buffer and start-up changes
+------------------------------------------------
+
+Before the changes of the second review were written into the plan, a
+fresh review saw only the requirements, the plan and the two changes. It
+ran the kit's models on single followers and small buffers and a
+behavioural ladder, and found the faults below. The fixes are in
+``doc/gmc_filter.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - BR-1
+     - A source-follower buffer cannot hold the output common mode at vcm.
+       An NMOS follower (4/1 um, 2 uA) sits 0.19 to 0.37 V below 0.70 V over the
+       CI corners, and a PMOS follower needs its source above vdd at
+       ss_hot, ss_cold and sf_cold, so ``startup_ms`` fails everywhere.
+     - High
+     - The buffer's common mode is set by feedback (NMOS-input unity-gain
+       OTA on each side, or a differential buffer with its own CMFB).
+     - ``benches/studies/second_review/follower_shift.py``. The buffer is
+       not built yet.
+   * - BR-2
+     - A 5-transistor NMOS-input buffer has -5.1 to +7.2 mV of systematic
+       common-mode error over the corners, leaving 2.8 mV of the 10 mV
+       start-up window at ff_cold, and its mismatch adds to the output
+       offset with weight 1.
+     - Medium
+     - The buffer is sized into the common-mode and offset budgets, and
+       the Monte Carlo prints the output common mode.
+     - ``benches/studies/second_review/buffer_cm_error.py``. The sizing is
+       not built yet.
+   * - BR-3
+     - A switched load on the thd bench puts kicks on the 19th to 21st
+       harmonics of 10 kHz, so a healthy follower pair reads 0.8 to 2.1 %
+       THD counted to the 25th harmonic, and the longer transient would
+       add tens of CPU minutes to CI.
+     - Medium
+     - A static 0.5 pF on the AC, noise and thd benches, and one
+       switched-load transient bench that prints the error of the held
+       samples.
+     - ``benches/studies/second_review/switched_load_thd.py``. The
+       benches are not built yet.
+   * - BR-4
+     - A final value taken from an operating point can be the hung state.
+       In a latching behavioural ladder the default operating point gives
+       0 V at the output, the one started near vcm gives 98.5 mV.
+     - Medium to high
+     - The expected final value comes from the response bench's
+       low-frequency gain. The internal common modes are printed and
+       checked at the end of the transient.
+     - ``benches/studies/second_review/latch_toy_op.cir`` and
+       ``latch_toy_nodeset.cir``. The start-up bench is not built yet.
+   * - BR-5
+     - A DC input sees only hangs that break the DC path. A vL common mode
+       stuck off vcm but not at a rail scales X3 and X4 alike, so the DC
+       output stays at 100 mV while the edge moves.
+     - Medium to low
+     - After settling, the input steps by 200 mV and the step response is
+       compared with the prediction from the tuned AC response.
+     - Not built yet.
+   * - BR-6
+     - The buffer's wideband noise on 0.5 pF is close to kT/C and is folded
+       into the band by the band-pass, which the 1 Hz to 30 kHz noise row
+       does not see.
+     - Low
+     - The sampled noise of the buffer is printed as a figure of its own.
+     - Not built yet.
+   * - BR-7
+     - The reconstruction use has no stated load.
+     - Low
+     - The second load goes under the ports once it is known, and the
+       benches run at the worse of the two.
+     - Not built yet.
+   * - BR-8
+     - The buffer's bias source is not stated. The block has no bias port,
+       so its current follows vtune or vcm and the corner.
+     - Low
+     - The bias source is stated and the supply budget takes the buffer
+       at its largest corner.
+     - Not built yet.
