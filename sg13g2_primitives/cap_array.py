@@ -210,13 +210,11 @@ def draw(layout, unit, net, placement):
         "top": max(outer.top, sheet.top) + rules.rule("TM1_b"),
         "bottom": min(outer.bottom, sheet.bottom) - rules.rule("TM1_b"),
     }
-    per_cell = max((max(x for x, _ in points) - min(x for x, _ in points) + geometry.track_width) / len(points)
-                   for points in tracks.values())
     for edge, names in EDGES.items():
         sign = 1 if edge == "top" else -1
         for index, name in enumerate(names):
             bus_y = geometry.snap(first[edge] + sign * (index * bus_pitch + geometry.bus_width / 2))
-            draw_net(layout, top, layer, geometry, name, tracks[name], bus_y, per_cell * len(tracks[name]))
+            draw_net(layout, top, layer, geometry, name, tracks[name], bus_y)
 
     report = [f"cap_array: pitch {geometry.pitch:g} um, unit {unit:g} um, "
               f"ring {outer.width():g} by {outer.height():g} um, cell {top.dbbox().width():g} by {top.dbbox().height():g} um"]
@@ -271,7 +269,7 @@ def add_sheet_vias(layout, top, geometry, sheet):
             top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(geometry.snap(x), geometry.snap(y))))
 
 
-def draw_net(layout, top, layer, geometry, name, points, bus_y, bus_length):
+def draw_net(layout, top, layer, geometry, name, points, bus_y):
     """TopMetal2 tracks from each cell of a net to its TopMetal1 bus, and the bus's pin."""
     rules = geometry.rules
     via = rules.rule("TV2_a")
@@ -283,12 +281,8 @@ def draw_net(layout, top, layer, geometry, name, points, bus_y, bus_length):
         low, high = min(y, bus_y) - reach, max(y, bus_y) + reach
         top.shapes(layer["TopMetal2"]).insert(db.DBox(x - half_track, low, x + half_track, high))
 
-    # The bus is stretched to the same length per cell for every net, so that
-    # its wiring capacitance follows the cell count.
     left = min(x for x, _ in points) - half_track
     right = max(x for x, _ in points) + half_track
-    grow = max(0.0, (bus_length - (right - left)) / 2)
-    left, right = geometry.snap(left - grow), geometry.snap(right + grow)
     half_bus = geometry.bus_width / 2
     bus = db.DBox(left, bus_y - half_bus, right, bus_y + half_bus)
     top.shapes(layer["TopMetal1"]).insert(bus)
