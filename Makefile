@@ -36,8 +36,13 @@ kit:
 
 test: unit signoff
 
-unit: all
+unit: all build/extracted/cap_array.spice
+	$(PYTHON) checks/cap_centroids.py build/gds/cap_array.gds
 	$(PYTHON) -m pytest -q tests
+
+# The unit-capacitance test simulates the netlist that signoff extracts.
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
+	signoff extract signoff/primitives.toml $*
 
 signoff: all | kit
 	signoff run signoff/primitives.toml
