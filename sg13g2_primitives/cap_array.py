@@ -45,8 +45,6 @@ def check(params):
 
 def check_placement(placement):
     """A 4 by 4 grid of capacitor names, rows from top to bottom, each capacitor its own count."""
-    if isinstance(placement, str):
-        placement = [row.split() for row in placement.split("/")]
     if not isinstance(placement, (list, tuple)) or len(placement) != SIZE:
         raise kit.KitError(f"placement must be {SIZE} rows of {SIZE} capacitor names, not {placement!r}")
     rows = []
@@ -233,16 +231,16 @@ def tie_dummy(top, layer, geometry, box, side):
     plate = box.enlarged(geometry.plate_margin, geometry.plate_margin)
     via = geometry.tie_via
     pitch = via + rules.rule("TV1_b")
-    length = geometry.unit - 2 * rules.rule("TV1_d")
-    count = int((length - via) // pitch) + 1
-    first = (geometry.unit - (count - 1) * pitch - via) / 2
+    span = geometry.unit + 2 * geometry.plate_margin
+    count = int((span - 2 * rules.rule("TV1_d") - via) // pitch) + 1
+    first = (span - (count - 1) * pitch - via) / 2
     if dy:
         edge = box.top if dy > 0 else box.bottom
         near, far = edge + dy * geometry.plate_margin, edge + dy * geometry.tie_reach
         top.shapes(layer["TopMetal1"]).insert(db.DBox(plate.left, min(near, far), plate.right, max(near, far)))
         start = edge + dy * geometry.tie_start
         for index in range(count):
-            left = geometry.snap(box.left + first + index * pitch)
+            left = geometry.snap(plate.left + first + index * pitch)
             low = geometry.snap(min(start, start + dy * via))
             top.shapes(layer["TopVia1"]).insert(db.DBox(left, low, left + via, low + via))
     else:
@@ -251,7 +249,7 @@ def tie_dummy(top, layer, geometry, box, side):
         top.shapes(layer["TopMetal1"]).insert(db.DBox(min(near, far), plate.bottom, max(near, far), plate.top))
         start = edge + dx * geometry.tie_start
         for index in range(count):
-            bottom = geometry.snap(box.bottom + first + index * pitch)
+            bottom = geometry.snap(plate.bottom + first + index * pitch)
             low = geometry.snap(min(start, start + dx * via))
             top.shapes(layer["TopVia1"]).insert(db.DBox(low, bottom, low + via, bottom + via))
 
