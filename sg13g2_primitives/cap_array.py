@@ -19,8 +19,9 @@ PLACEMENT = (
     ("c1b", "c2a", "c2b", "c1a"),
 )
 
-# Each capacitor leaves the array on one edge, its halves on the same edge.
-# The nets nearest the array come first.
+# Each capacitor leaves the array on one edge, its halves on the same edge, and
+# the buses nearest the array come first. Of the six orders we extracted, this
+# one left C1a against C3a closest to 3/2 (-0.24 %, the others up to +-0.66 %).
 EDGES = {"top": ("c3a", "c3b", "c2a", "c2b"), "bottom": ("c1a", "c1b")}
 
 DEFAULTS = {"unit": 15.0, "net": "vss", "placement": PLACEMENT}
@@ -197,6 +198,7 @@ def draw(layout, unit, net, placement):
     for column in range(SIZE):
         cells = [(row, placement[row][column]) for row in range(SIZE)]
         slot_of, count = slots(cells, edges_of)
+        # right-hand slots are mirrored, so that the b wiring is the a wiring reflected
         mirror = -1 if column >= SIZE / 2 else 1
         for row, name in cells:
             offset = 0.0 if count == 1 else -geometry.slot_reach + 2 * geometry.slot_reach * slot_of[row] / (count - 1)
