@@ -7,7 +7,7 @@ export KLAYOUT_PATH
 PYTHON ?= python3
 KLAYOUT := klayout -zz
 
-PRIMITIVES := guard_ring guard_ring_ntap
+PRIMITIVES := guard_ring guard_ring_ntap cap_array
 LIBRARY := $(wildcard sg13g2_primitives/*.py)
 
 # signed-off instances drawn by another cell's generator, with their parameters
@@ -44,8 +44,13 @@ kit:
 
 test: unit signoff
 
-unit: all
+unit: all build/extracted/cap_array.spice
+	$(PYTHON) checks/cap_centroids.py build/gds/cap_array.gds
 	$(PYTHON) -m pytest -q tests
+
+# The unit-capacitance test simulates the netlist that signoff extracts.
+build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
+	signoff extract signoff/primitives.toml $*
 
 signoff: all | kit
 	signoff run signoff/primitives.toml
