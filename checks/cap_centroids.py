@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+from collections import Counter
 
 import klayout.db as db
 
@@ -76,10 +77,11 @@ def centroids(path):
         array += box
     centre = array.center()
     columns = sorted({round(box.center().x, 3) for box in every})
-    steps = [right - left for left, right in zip(columns, columns[1:])]
+    steps = [round(right - left, 2) for left, right in zip(columns, columns[1:])]
     if not steps:
         raise CheckError(f"{path}: the MIM cells do not form an array")
-    pitch = min(steps)
+    # the commonest step, so that one cell off its place does not set the pitch
+    pitch = Counter(steps).most_common(1)[0][0]
 
     result = {}
     for name, boxes in sorted(nets.items()):

@@ -20,8 +20,8 @@ PLACEMENT = (
 )
 
 # Each capacitor leaves the array on one edge, its halves on the same edge, and
-# the buses nearest the array come first. Of the six orders we extracted, this
-# one left C1a against C3a closest to 3/2 (-0.24 %, the others up to +-0.66 %).
+# the buses nearest the array come first. Of the orders we extracted, this one
+# left C1a against C3a closest to 3/2; others were more than 0.5 % off.
 EDGES = {"top": ("c3a", "c3b", "c2a", "c2b"), "bottom": ("c1a", "c1b")}
 
 DEFAULTS = {"unit": 15.0, "net": "vss", "placement": PLACEMENT}

@@ -1,20 +1,19 @@
-import json
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+from benches import ngspice
+from checks import cap_centroids
+from conftest import ROOT, build_layout, kit_environment
+from sg13g2_primitives import cap_array, kit
 
-from checks import cap_centroids  # noqa: E402
-from sg13g2_primitives import cap_array  # noqa: E402
-
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+ROOT = Path(ROOT)
 EXTRACTED = ROOT / "build" / "extracted" / "cap_array.spice"
+RULES = kit.Kit()
 
 # the thesis, eq. IV.1
 AREA_FF_PER_UM2 = 1.5
@@ -22,13 +21,7 @@ PERIMETER_FF_PER_UM = 0.04
 
 
 def build(out, params=None):
-    command = ["klayout", "-zz", "-r", str(ROOT / "sg13g2_primitives" / "build.py"),
-               "-rd", "cell=cap_array", "-rd", f"out={out}"]
-    if params is not None:
-        command += ["-rd", f"params={params if isinstance(params, str) else json.dumps(params)}"]
-    environment = dict(os.environ, PDK_ROOT=PDK_ROOT,
-                       KLAYOUT_PATH=f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout")
-    return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    return build_layout("cap_array", str(out), params)
 
 
 @pytest.fixture(scope="module")
@@ -157,23 +150,115 @@ def test_hand_calculation_of_the_unit():
     assert hand_unit_ff(15) == pytest.approx(339.9)
 
 
-def test_extracted_unit_capacitance(tmp_path):
+def test_extracted_unit_capacitance(tmp_path, monkeypatch):
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing: run 'make {EXTRACTED.relative_to(ROOT)}' (signoff extract) first")
     deck = tmp_path / "unit.sp"
     deck.write_text(
         "unit capacitance of the extracted cap_array\n"
-        f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ\n"
+        ".lib cornerCAP.lib cap_typ\n"
         f".include {EXTRACTED}\n"
         "Xdut c1a c1b c2a c2b c3a c3b vss cap_array\n"
         "Vc3a c3a 0 dc 0 ac 1\n"
         + "".join(f"V{name} {name} 0 dc 0\n" for name in ("c1a", "c1b", "c2a", "c2b", "c3b", "vss"))
         + ".control\nac lin 1 1e6 1e6\n"
         "let c3a_ff = abs(imag(i(vc3a))) / (2 * pi * 1e6) * 1e15\nprint c3a_ff\n.endc\n.end\n")
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                         env=dict(os.environ, PDK_ROOT=PDK_ROOT, PDK="ihp-sg13g2"), timeout=120)
-    found = re.search(r"c3a_ff\s*=\s*([-+0-9.eE]+)", run.stdout)
-    assert found, run.stdout + run.stderr
-    unit_ff = float(found.group(1)) / cap_array.CAPACITORS["c3a"]
+    for name, value in kit_environment().items():
+        monkeypatch.setenv(name, value)
+    figures = ngspice.run(str(deck), str(tmp_path / "run"))
+    unit_ff = figures["c3a_ff"] / cap_array.CAPACITORS["c3a"]
     print(f"unit capacitance from the extracted C3a: {unit_ff:.1f} fF, hand calculation {hand_unit_ff(15):.1f} fF")
     assert unit_ff == pytest.approx(hand_unit_ff(15), rel=0.10)
+
+
+# the cap_ratio bench against the extracted netlist's own capacitors
+
+def netlist_capacitance_ff(text, net):
+    """Model capacitance of the net's MIM cells plus every extracted capacitor on the net, in fF."""
+    total = 0.0
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].upper().startswith("X") and "cap_cmim" in fields and fields[1] == net:
+            sizes = dict(field.split("=") for field in fields if "=" in field)
+            w, l = (float(sizes[key].rstrip("u")) for key in ("w", "l"))
+            total += hand_unit_ff(w) if w == l else AREA_FF_PER_UM2 * w * l + PERIMETER_FF_PER_UM * 2 * (w + l)
+        elif fields[0].upper().startswith("C") and net in fields[1:3]:
+            total += float(fields[3]) * 1e15
+    return total
+
+
+def coupling_ff(text, first, second):
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("C") and set(fields[1:3]) == {first, second}:
+            return float(fields[3]) * 1e15
+    raise AssertionError(f"no capacitor between {first} and {second}")
+
+
+def test_cap_ratio_bench_against_the_netlist(tmp_path, monkeypatch):
+    if not EXTRACTED.is_file():
+        pytest.fail(f"{EXTRACTED} is missing: run 'make {EXTRACTED.relative_to(ROOT)}' (signoff extract) first")
+    text = EXTRACTED.read_text()
+    bench = (ROOT / "benches" / "cap_ratio.sp").read_text().splitlines()
+    deck = tmp_path / "cap_ratio.sp"
+    deck.write_text("\n".join([bench[0], ".param vdd=1.2", ".lib cornerCAP.lib cap_typ",
+                               f".include {EXTRACTED}"] + bench[1:]) + "\n")
+    for name, value in kit_environment().items():
+        monkeypatch.setenv(name, value)
+    figures = ngspice.run(str(deck), str(tmp_path / "run"))
+
+    c1a = netlist_capacitance_ff(text, "c1a")
+    c3a = netlist_capacitance_ff(text, "c3a")
+    assert figures["c1a_ff"] == pytest.approx(c1a, rel=0.002)
+    assert figures["c3a_ff"] == pytest.approx(c3a, rel=0.002)
+    assert figures["ratio_error_pct"] == pytest.approx((c1a / c3a / 1.5 - 1) * 100, abs=0.02)
+
+    # opposite swings on the a and b plates add their coupling once more
+    assert figures["c1a_diff_ff"] == pytest.approx(c1a + coupling_ff(text, "c1a", "c1b"), rel=0.002)
+    assert figures["c3a_diff_ff"] == pytest.approx(c3a + coupling_ff(text, "c3a", "c3b"), rel=0.002)
+
+
+def moved_copy(gds, out, shift_um):
+    """The array with the c1a cell of column 1 and its mirror c1b cell moved apart by shift_um each."""
+    layout = kit_layout(gds)
+    top = layout.top_cell()
+    top.flatten(True)
+    pitch = pitch_of_layout(layout, top)
+    for column, sign in ((-1.5, -1), (1.5, 1)):
+        area = db.DBox(column * pitch - pitch / 2 + 0.1, -pitch / 2 + 0.1 - pitch / 2,
+                       column * pitch + pitch / 2 - 0.1, pitch / 2 - 0.1 - pitch / 2)
+        for name in ("MIM", "Vmim", "TopMetal1"):
+            shapes = top.shapes(layout.layer(*RULES.layer(name)))
+            inside = [shape for shape in shapes.each() if area.contains(shape.dbbox().center())
+                      and shape.dbbox().width() < pitch]
+            for shape in inside:
+                shape.transform(db.DTrans(sign * shift_um, 0))
+    layout.write(str(out))
+
+
+def kit_layout(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout
+
+
+def pitch_of_layout(layout, top):
+    mims = sorted({round(polygon.bbox().center().x * layout.dbu, 3)
+                   for polygon in db.Region(top.begin_shapes_rec(layout.layer(*RULES.layer("MIM")))).each()})
+    return round(mims[1] - mims[0], 3)
+
+
+def test_centroid_just_past_a_sixth_fails(tmp_path, default_gds):
+    out = tmp_path / "moved_out.gds"
+    moved_copy(default_gds[0], out, 0.03)
+    with pytest.raises(cap_centroids.CheckError, match="c1a: centroid .* more than 1/6 pitch"):
+        cap_centroids.check(str(out))
+
+
+def test_centroid_just_inside_a_sixth_passes(tmp_path, default_gds):
+    out = tmp_path / "moved_in.gds"
+    moved_copy(default_gds[0], out, -0.03)
+    result = cap_centroids.check(str(out))
+    assert abs(result["c1a"][0]) < abs(result["c1a"][1])

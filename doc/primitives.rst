@@ -1,0 +1,128 @@
+Layout primitives
+=================
+
+Every primitive is a Python generator in ``sg13g2_primitives/`` that places
+the kit's SG13_dev PCells and draws its own wiring with ``klayout.db``. It
+runs inside ``klayout -zz -r sg13g2_primitives/build.py``, because the PCell
+library is only loaded there. Each generator checks its parameters before it
+draws anything, so a bad size or net name stops the run with a message and
+leaves no GDS behind. Each also writes a reference schematic from the same
+parameters (``python3 -m sg13g2_primitives.schematic NAME``), which LVS
+compares with the drawn cell.
+
+Design-rule values and layer numbers are read from the kit's own files
+(``sg13g2_tech_default.json`` of the DRC deck and ``sg13g2.lyp``), and every
+conversion between metres, micrometres and database units is in
+``kit.py``.
+
+Contacted transistor
+--------------------
+
+``mos.py`` places one ``nmos`` or ``pmos`` PCell and contacts its gate. The
+PCell draws no gate contact, so the gate poly is extended past the channel to
+a ``via_stack`` from GatPoly to Metal1. The via's own Metal1 is smaller than
+the minimum Metal1 area (M1.d), so a square Metal1 pad of that area covers it.
+
+Guard ring
+----------
+
+``guard_ring.add_ring`` draws a closed ring around a given box: Activ and
+Metal1 as one band, with a row of contacts along each side at the kit's
+contact pitch, kept clear of the corners. A ptap ring has pSD over the band.
+An ntap ring sits in an n-well that covers the whole ring and what it
+encloses. The ring's net is labelled on Metal1.
+
+Two instances are signed off, each a 20 um ring around one 2/1 um transistor
+whose body it ties, because LVS refuses a cell with no device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ring
+     - Device
+     - Ports
+   * - ``guard_ring``
+     - ptap, vss
+     - NMOS
+     - d g s vss
+   * - ``guard_ring_ntap``
+     - ntap in n-well, vdd
+     - PMOS
+     - d g s vdd
+
+Unit-capacitor array
+--------------------
+
+``cap_array.py`` draws the six capacitors of the ladder as a 4 by 4 array of
+unit ``cmim`` cells (15 by 15 um by default) inside a complete ring of 20
+dummy cells and a ptap guard ring. The placement is below, with rows from
+top to bottom.
+
+::
+
+    D    D    D    D    D    D
+    D   c2b  c1a  c1b  c2a   D
+    D   c2a  c3b  c3a  c2b   D
+    D   c1a  c3a  c3b  c1b   D
+    D   c1b  c2a  c2b  c1a   D
+    D    D    D    D    D    D
+
+Each b cell is the mirror image of an a cell about the vertical centre line.
+C3a and C3b have their centroids at the centre. A 3-cell capacitor cannot,
+because three half-pitch offsets never add to zero, so C1 and C2 sit exactly
+1/6 pitch off in x and in y. The generator prints every offset, and
+``checks/cap_centroids.py`` traces the drawn layout from the MIM plates to the
+pins and reads the same offsets back.
+
+All bottom plates are one Metal5 sheet on vss, which is tied to the ring's
+Metal1 by via stacks along all four sides. The dummy top plates are tied to
+the same sheet. Each active top plate has its own TopMetal2 track over the
+array to a TopMetal1 bus outside the ring, with C2 and C3 leaving at the top
+and C1 at the bottom. The TopMetal1 spacing (1.64 um) sets the pitch at
+16.76 um, which leaves room for four TopMetal2 tracks over each column.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - c1a c1b c2a c2b
+     - top plates of 3 unit cells each
+   * - c3a c3b
+     - top plates of 2 unit cells each
+   * - vss
+     - bottom plates, dummies and guard ring
+
+The figures below come from ``make test``, whose ``signoff run
+signoff/primitives.toml`` runs the ``cap_ratio`` bench on the extracted array
+and writes ``build/signoff/primitives/spec/values.csv``. The unit capacitance
+is printed by ``tests/test_cap_array.py::test_extracted_unit_capacitance``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Ring outline
+     - 102.48 by 102.48 um
+   * - Cell with its buses (``cap_array.area_um2``)
+     - 13359 um2
+   * - Unit capacitance, extracted C3a over 2, at tt
+     - 358.6 fF (339.9 fF by the reference thesis, eq. IV.1)
+   * - C1a and C3a with their wiring, the other pins at AC ground, at tt
+     - 1073.1 fF and 717.1 fF
+   * - ``cap_ratio_error_pct`` over the six corners
+     - -0.22 to -0.26 %
+
+The ratio depends on the order of the tracks and buses. Other orders, tried
+while the array was drawn, moved the error out past 0.5 %, so any change to
+the routing needs a fresh sign-off run.
+
+Note that the tracks of the a and b halves run side by side near the centre
+line, so the extraction shows 11.6 fF between c1a and c1b and 15.3 fF between
+c3a and c3b. In the filter the two halves swing in opposite senses, which
+adds each coupling once more to its side. The bench prints this case too
+(``diff_ratio_error_pct``): at tt C1a reads 1084.7 fF and C3a 732.4 fF, a
+ratio 1.27 % below 3/2. The filter's model and its cross-check must take the
+differential capacitances, not the ones of the locked row.
