@@ -1,4 +1,5 @@
 import os
+import subprocess
 
 import pytest
 
@@ -73,3 +74,21 @@ def test_pcell_needs_the_library():
     # plain python3 has no SG13_dev library loaded, which must be said plainly
     with pytest.raises(kit.KitError, match="SG13_dev"):
         kit.pcell(kit.new_layout(), "cmim", w="15u", l="15u")
+
+
+def run_probe(name):
+    from conftest import ROOT, kit_environment
+    return subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "tests", "cases", "pcell_probe.py"),
+                           "-rd", f"name={name}"], env=kit_environment(), capture_output=True, text=True, timeout=120)
+
+
+def test_known_pcell_is_made_under_klayout():
+    result = run_probe("cmim")
+    assert result.returncode == 0, result.stderr
+    assert "made cmim" in result.stdout
+
+
+def test_unknown_pcell_name_fails_under_klayout():
+    result = run_probe("nopcell")
+    assert result.returncode != 0
+    assert "has no PCell 'nopcell'" in result.stderr
