@@ -2,7 +2,7 @@
 
 import shutil
 import tempfile
-import subprocess, os, re, numpy as np
+import subprocess, os, re
 env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
 FOLDER = tempfile.mkdtemp()
 shutil.copy(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit"), FOLDER)
@@ -31,6 +31,6 @@ print v(out) v(tail) v(x)
 .end
 """
     open(os.path.join(FOLDER, "d.cir"), "w").write(deck)
-    out=subprocess.run(["ngspice","-b","d.cir"],capture_output=True,text=True,env=env,cwd=FOLDER).stdout
+    out=subprocess.run(["ngspice","-b","d.cir"],capture_output=True,text=True,env=env,cwd=FOLDER,check=True).stdout
     v=dict(re.findall(r"(v\(\w+\)) = ([-\d.e+]+)",out)); o=float(v["v(out)"]); t=float(v["v(tail)"]); x=float(v["v(x)"])
     print(f"{name:8s} vin {vin:.2f}: out {o:.4f} err {1e3*(o-vin):+.1f} mV, tail Vds {t:.3f}, PMOS out Vsd {vdd-o:.3f}, mirror node {x:.3f}")

@@ -48,7 +48,7 @@ wrdata out.txt v(op) v(on) {"v(sp) v(sn)" if load=="switched" else ""}
 .end
 """
     open(os.path.join(FOLDER, "d.cir"), "w").write(deck)
-    r=subprocess.run(["ngspice","-b","d.cir"],capture_output=True,text=True,env=env,cwd=FOLDER)
+    subprocess.run(["ngspice","-b","d.cir"],capture_output=True,text=True,env=env,cwd=FOLDER,check=True)
     d=np.loadtxt(os.path.join(FOLDER, "out.txt"))
     t=d[:,0]; vo=d[:,1]; von=d[:,3]
     m=(t>=tstart-1e-12)&(t<tstart+8*per-1e-12)
@@ -63,7 +63,7 @@ wrdata out.txt v(op) v(on) {"v(sp) v(sn)" if load=="switched" else ""}
         # sampled values at end of track phase (t = n*5us + 2.38us)
         ts=np.arange(np.ceil(tstart/5e-6)*5e-6+2.38e-6, tstart+8*per, 5e-6)
         vs=np.interp(ts,t,sp)-np.interp(ts,t,sn)
-        vu=0.0  # fit sine at f to sampled values
+        # fit a sine at f to the sampled values
         A=np.column_stack([np.sin(2*np.pi*f*ts),np.cos(2*np.pi*f*ts),np.ones_like(ts)])
         c,*_=np.linalg.lstsq(A,vs,rcond=None)
         resid=vs-A@c
