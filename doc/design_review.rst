@@ -207,8 +207,8 @@ behavioural ladder, and found the faults below. The fixes are in
    * - BR-3
      - A switched load on the thd bench puts kicks on the 19th to 21st
        harmonics of 10 kHz, so a healthy follower pair reads 0.8 to 2.1 %
-       THD counted to the 25th harmonic, and the longer transient would
-       add tens of CPU minutes to CI.
+       THD counted to the 25th harmonic. The review also estimated, without
+       a run, that the longer transient would add tens of CPU minutes to CI.
      - Medium
      - A static 0.5 pF on the AC, noise and thd benches, and one
        switched-load transient bench that prints the error of the held

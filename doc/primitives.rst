@@ -115,9 +115,9 @@ is printed by ``tests/test_cap_array.py::test_extracted_unit_capacitance``.
    * - ``cap_ratio_error_pct`` over the six corners
      - -0.22 to -0.26 %
 
-The ratio depends on the order of the tracks and buses. Other orders, tried
-while the array was drawn, moved the error out past 0.5 %, so any change to
-the routing needs a fresh sign-off run.
+The ratio depends on the order of the tracks and buses. Other orders were
+tried while the array was drawn and put the error past 0.5 %, but those runs
+are not kept, so any change to the routing needs a fresh sign-off run.
 
 Note that the tracks of the a and b halves run side by side near the centre
 line, so the extraction shows 11.6 fF between c1a and c1b and 15.3 fF between

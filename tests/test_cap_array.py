@@ -142,8 +142,9 @@ def test_schematic_lists_every_active_cell():
 
 # unit capacitance
 
-def hand_unit_ff(unit_um):
-    return AREA_FF_PER_UM2 * unit_um ** 2 + PERIMETER_FF_PER_UM * 4 * unit_um
+def hand_unit_ff(w_um, l_um=None):
+    l_um = w_um if l_um is None else l_um
+    return AREA_FF_PER_UM2 * w_um * l_um + PERIMETER_FF_PER_UM * 2 * (w_um + l_um)
 
 
 def test_hand_calculation_of_the_unit():
@@ -183,7 +184,7 @@ def netlist_capacitance_ff(text, net):
         if fields[0].upper().startswith("X") and "cap_cmim" in fields and fields[1] == net:
             sizes = dict(field.split("=") for field in fields if "=" in field)
             w, l = (float(sizes[key].rstrip("u")) for key in ("w", "l"))
-            total += hand_unit_ff(w) if w == l else AREA_FF_PER_UM2 * w * l + PERIMETER_FF_PER_UM * 2 * (w + l)
+            total += hand_unit_ff(w, l)
         elif fields[0].upper().startswith("C") and net in fields[1:3]:
             total += float(fields[3]) * 1e15
     return total
@@ -220,12 +221,10 @@ def test_cap_ratio_bench_against_the_netlist(tmp_path, monkeypatch):
     assert figures["c3a_diff_ff"] == pytest.approx(c3a + coupling_ff(text, "c3a", "c3b"), rel=0.002)
 
 
-def moved_copy(gds, out, shift_um):
-    """The array with the c1a cell of column 1 and its mirror c1b cell moved apart by shift_um each."""
-    layout = kit_layout(gds)
-    top = layout.top_cell()
+def moved_copy(gds, pitch, out, shift_um):
+    """The array with the c1a cell of column 1 and its mirror c1b cell moved outward by shift_um each."""
+    layout, top = cap_centroids.read(str(gds))
     top.flatten(True)
-    pitch = pitch_of_layout(layout, top)
     for column, sign in ((-1.5, -1), (1.5, 1)):
         area = db.DBox(column * pitch - pitch / 2 + 0.1, -pitch / 2 + 0.1 - pitch / 2,
                        column * pitch + pitch / 2 - 0.1, pitch / 2 - 0.1 - pitch / 2)
@@ -238,27 +237,15 @@ def moved_copy(gds, out, shift_um):
     layout.write(str(out))
 
 
-def kit_layout(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout
-
-
-def pitch_of_layout(layout, top):
-    mims = sorted({round(polygon.bbox().center().x * layout.dbu, 3)
-                   for polygon in db.Region(top.begin_shapes_rec(layout.layer(*RULES.layer("MIM")))).each()})
-    return round(mims[1] - mims[0], 3)
-
-
 def test_centroid_just_past_a_sixth_fails(tmp_path, default_gds):
     out = tmp_path / "moved_out.gds"
-    moved_copy(default_gds[0], out, 0.03)
+    moved_copy(default_gds[0], pitch_of(default_gds[1]), out, 0.03)
     with pytest.raises(cap_centroids.CheckError, match="c1a: centroid .* more than 1/6 pitch"):
         cap_centroids.check(str(out))
 
 
 def test_centroid_just_inside_a_sixth_passes(tmp_path, default_gds):
     out = tmp_path / "moved_in.gds"
-    moved_copy(default_gds[0], out, -0.03)
+    moved_copy(default_gds[0], pitch_of(default_gds[1]), out, -0.03)
     result = cap_centroids.check(str(out))
     assert abs(result["c1a"][0]) < abs(result["c1a"][1])
