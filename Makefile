@@ -7,12 +7,14 @@ export KLAYOUT_PATH
 PYTHON ?= python3
 KLAYOUT := klayout -zz
 
-PRIMITIVES := guard_ring guard_ring_ntap cap_array
+PRIMITIVES := guard_ring guard_ring_ntap cap_array diff_pair diff_pair_pmos cascode_mirror
 LIBRARY := $(wildcard sg13g2_primitives/*.py)
 
 # signed-off instances drawn by another cell's generator, with their parameters
 GENERATOR_guard_ring_ntap := guard_ring
 PARAMS_guard_ring_ntap := {"kind": "ntap"}
+GENERATOR_diff_pair_pmos := diff_pair
+PARAMS_diff_pair_pmos := {"kind": "pmos"}
 
 generator = $(or $(GENERATOR_$(1)),$(1))
 params = $(if $(PARAMS_$(1)),'$(PARAMS_$(1))')
