@@ -126,3 +126,122 @@ adds each coupling once more to its side. The bench prints this case too
 (``diff_ratio_error_pct``): at tt C1a reads 1084.7 fF and C3a 732.4 fF, a
 ratio 1.27 % below 3/2. The filter's model and its cross-check must take the
 differential capacitances, not the ones of the locked row.
+
+Common-centroid placer
+----------------------
+
+``place.py`` turns the finger counts of two devices into rows of device
+names, framed by a dummy at both ends of every row, and reports each
+device's centroid. It knows only the names, never what the devices are for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pattern
+     - Four fingers each
+     - Rows
+   * - ``ABBA``
+     - D a b b a a b b a D
+     - one
+   * - ``ABAB``
+     - D a b a b b a b a D
+     - one
+   * - ``cross``
+     - D a b a b D over D b a b a D
+     - two
+
+In one row both centroids can only meet at the centre when the row reads the
+same both ways, so unequal finger counts (for example 2 and 4, in either
+order) take such a row, and two odd counts are refused. The cross pattern
+needs the same even count for both devices. ``check_common_centroid``
+refuses any pattern whose centroids differ, which catches a single finger
+moved to another slot.
+
+A device can be a chain of fingers in series, which is how we draw a gate
+longer than the 10 um that the models cover. When a device has an even
+number of chains, each segment of the chain takes mirror pairs of fingers,
+so the segments keep the common centroid too. With one chain the segments
+follow each other along the row.
+
+Router
+------
+
+``route.py`` draws straight and L-shaped wires, via stacks and rails on
+Metal1 to Metal4, with the via cuts and landings drawn as our own shapes.
+It keeps the shapes of every net on each metal, and terminals that someone
+else drew (a device's strips, a ring) are claimed for their nets first. A
+shape that would touch or overlap another net on the same metal is refused
+before it is drawn. Spacing is left to DRC. A metal outside Metal1 to Metal4
+is refused by name.
+
+Rows of transistors
+-------------------
+
+``array.py`` builds both the pair and the mirror. Every finger is a
+contacted one-finger device from ``mos.py``, placed at the slot pitch of its
+row (diffusion width plus 0.7 um, which keeps the pSD of neighbouring PMOS
+fingers apart). Each row has its source and drain tracks on Metal2 below
+it and its gate tracks above it, one track a net, and a Metal1 stub joins
+each terminal to its track. A net with tracks in more than one place, and
+every port, has a Metal3 spine left of the rows that joins its tracks and
+carries its pin. The dummies have gate, source and drain on the ring's net,
+whose tracks run across the ring and drop onto it at both ends, so LVS drops
+them as shorted devices. The ring is 1 um clear of everything inside.
+
+Differential pair
+-----------------
+
+``diff_pair.py`` draws two matched devices ``a`` (gate ``g1``, drain ``d1``)
+and ``b`` (``g2``, ``d2``) with a common source ``s``, in NMOS inside a ptap
+ring on vss or in PMOS inside an ntap ring and its n-well on vdd. Each
+device is split into fingers and interleaved as in the reference thesis,
+Section IV, where each device of the input pairs is broken into halves
+that are interleaved.
+
+The signed-off instance is near the pair that the OTA needs (DR-4): each
+device is two parallel chains of two 0.5/10 um fingers in series, W/L =
+1/20 um with 20 um2 of gate, in the cross pattern. The inner node of each
+chain is ``a_1`` or ``b_1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - d1, d2
+     - drains of devices a and b
+   * - g1, g2
+     - gates of devices a and b
+   * - s
+     - common source
+   * - vss (NMOS) or vdd (PMOS)
+     - guard ring, bodies and dummies
+
+Cascoded current mirror
+-----------------------
+
+``cascode_mirror.py`` is a low-voltage cascode mirror in NMOS. The input
+current enters the drain of the cascode M3, which is also the gate of the
+mirror pair M1 and M2, so the mirror devices sit at a drain voltage of
+vcas minus the cascode's gate-source voltage instead of their own gate
+voltage. That lets the output go down to 0.3 V. The mirror devices form one
+row and the cascodes M3 and M4 another, each ABBA with its own dummies.
+
+The signed-off instance carries 100 nA. M1 and M2 are 0.3/10 um fingers,
+two in series (W/L 0.3/20 um), because a short mirror device runs so deep
+in weak inversion at ff and 125 C (0.16 V of gate voltage at 1/10 um) that
+the input cascode falls into triode. M3 and M4 are two 2/2 um fingers each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - iin
+     - input current, drain of M3 and gates of M1 and M2
+   * - iout
+     - output current, drain of M4
+   * - vcas
+     - gates of the cascodes
+   * - vss
+     - sources of M1 and M2, guard ring, bodies and dummies
