@@ -5,8 +5,8 @@ cavitation-monitoring ASIC on IHP SG13G2. It is a third-order Chebyshev
 low-pass whose ripple-band edge is tuned to 30 kHz, for 1.08 to 1.32 V,
 -40 to 125 C, 50 uA and 0.04 mm2. The filter is drawn from `sg13g2_primitives`,
 our own Python library of layout primitives (guard rings, unit-capacitor
-arrays, and next the common-centroid pair and cascoded mirror), which places
-and wires the kit's SG13_dev PCells with KLayout. The library carries no
+arrays, common-centroid pairs and cascoded mirrors), which places and wires
+the kit's SG13_dev PCells with KLayout. The library carries no
 filter-specific choice, because the preamplifier and shaper of the next
 release are built from it too.
 
