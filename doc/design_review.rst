@@ -68,7 +68,11 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
        cascode. The sizing computes every branch's stack at every corner
        and fails below 50 mV above saturation.
      - Not built yet (an OTA operating point at the tuned vtune at every
-       CI corner, and the response bench at tt and ss_hot).
+       CI corner, and the response bench at tt and ss_hot). ``diff_pair``
+       is drawn and signed off at a size near the pair of the fix (each
+       device W/L 1/20 um as two chains of two 0.5/10 um fingers in
+       series), while the stack table and the OTA operating point are
+       still not built.
    * - DR-5
      - Each attenuator input adds about 92 fF, so each node carries about
        184 fF more than its MIM (18 % of C1, 27 % of C3). At fixed Gm the
@@ -102,7 +106,11 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
        coefficients, the ladder weights and the kit's attenuation, aiming
        at 30 mV for 3 sigma, with long followers.
      - Not built yet (the analytic sigma against the 30-sample Monte
-       Carlo at tt, within 20 %).
+       Carlo at tt, within 20 %). ``tests/test_pair_bench.py`` starts the
+       mismatch budget by comparing the sigma of the pair's 30-sample
+       offset at tt with the Pelgrom estimate from the NMOS coefficient of
+       the kit. The analytic budget of the OTA against the Monte Carlo of
+       the filter is still not built.
    * - DR-8
      - A 3-cell capacitor in a 4 by 4 array cannot have its centroid at
        the centre. The best is 1/6 pitch off in x and in y, so a placer
@@ -253,3 +261,168 @@ behavioural ladder, and found the faults below. The fixes are in
      - The bias source is stated and the supply budget takes the buffer
        at its largest corner.
      - Not built yet.
+
+Review of the output-stage change
+---------------------------------
+
+The changes of the second review and the fixes of BR-1 to BR-8 went into
+the plan as an output buffer with its common mode set by feedback, 0.5 pF
+on every bench, an ``ibias`` port, a 200 mV input through the start-up
+ramp and the stretch rows ``sampled_error_pct`` and
+``cm_phase_margin_deg``. A fresh review then saw the requirements, the
+changed plan and our notes. Its cases were worked out analytically and
+with short runs of the kit's models on the attenuator into the pair, the
+5-transistor buffer, a two-pair CMFB and the tuning device, and it found
+the four faults below. No limit was eased, and the start-up window was
+tightened.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - R2-1
+     - The CMFB works from the fixed ``ibias`` while the tails follow
+       vtune over 4 to 1 (100 to 400 nA). A two-pair CMFB whose output
+       sets the whole load current needs the output common mode 35 mV
+       below vcm at ss_hot (load ratio 1.4) and 38 mV above it at ff_cold
+       (ratio 0.35). With the error of the buffer added, the output is 38
+       to 45 mV off, so ``startup_ms`` (10 mV) fails at two CI corners.
+       Above a vtune of 0.8 V at ff_cold the loads cannot follow at all,
+       and ``tune_high_khz`` then reads a broken filter.
+     - High
+     - The PMOS loads carry a copy of the tail current from the tuning
+       mirror, and the CMFB trims only the residue. The stack table
+       prints the output common mode of every OTA at the tuned vtune.
+     - Not built yet (the stack table at six corners, the common-mode
+       error on the buffer bench, and ``startup_ms`` at six corners).
+   * - R2-2
+     - The closed-loop gain of the 5-transistor buffer (-0.39 dB at tt,
+       -0.59 dB at ss_hot) is in neither the scipy model nor the Verilog-A
+       model. A correct filter then fails the 0.5 dB cross-check (0.39 dB
+       plus 0.26 dB from a 1 % edge error) and the 0.3 dB Verilog-A check.
+     - Medium to low
+     - Both models take the measured gain and input capacitance of the
+       buffer from the buffer bench. The tolerances stay.
+     - Not built yet (the cross-check and the Verilog-A check at tt, each
+       with a case that leaves the buffer out and must fail).
+   * - R2-3
+     - The step test of BR-5 cannot resolve its fault. A vL common mode
+       50 mV off moves the edge by 1.5 % (the attenuator slope is 2.4 %)
+       but the step by only about 1 mV, while the distortion of a healthy
+       filter moves a 200 mV step by 1 to 9 mV. The 50 mV window that was
+       first planned lets the fault pass.
+     - Medium
+     - The internal common-mode window is tightened to 15 mV, which moves
+       the edge by at most 0.45 %, and the step test is dropped. The
+       locked ``startup_ms`` text says 15 mV.
+     - Not built yet (the start-up bench at six corners, and a planted
+       case of the bench with vL forced 20 mV off that must fail).
+   * - R2-4
+     - A final value predicted from the tuned AC gain is circular when the
+       default operating point is the hung state. The gain is then about
+       0 and the hung output 0 mV, so the 5 mV test passes.
+     - Low
+     - Every tuning bench checks the common modes of v1, vL and v3 in its
+       first operating point. When one is more than 15 mV off, the bench
+       solves again with ``.nodeset`` at vcm and fails if it is still off.
+     - Not built yet (the latching toy ladder through the shared tuning
+       include, where the hung operating point must be caught and solved
+       again).
+
+Feasibility probes of the OTA
+-----------------------------
+
+Three short probes ran a single OTA of the plan with the kit's models at
+the six CI corners, to test the plan before the OTA is built. The CMFB and
+the cascode biases were ideal, so the margins they show are best case.
+Their findings changed the plan as below, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - P-1
+     - A telescopic output (NMOS and PMOS cascodes) swinging plus or
+       minus 100 mV needs about 1.22 V where the supply is 1.08 V at
+       125 C. At ss_hot the NMOS cascode sits 59 mV and the PMOS cascode
+       17 mV below vdss, because the PMOS vdss is at its weak-inversion
+       floor (134 mV at 150 nA whatever the width).
+     - High
+     - The stack rule is applied at the operating point, with the outputs
+       at vcm, and the thd bench judges the swing. The sizing chooses
+       between the telescopic stack biased for the operating point and a
+       single NMOS cascode with a long composite PMOS load.
+     - Not built yet (the stack table at six corners and the thd bench at
+       six corners).
+   * - P-2
+     - The output conductance of the OTA is too high at 125 C. Gm/gout is
+       9.0 to 9.8 with an NMOS cascode and an 8/10 load, 11.8 to 12.7 with
+       a 20 um load and 2 to 3 with plain pair drains. A loss of 10 nS on
+       each OTA output at the tuned Gm leaves 23.9 dB at 100 kHz, so the
+       attenuation row fails at the hot corners.
+     - High
+     - A node loss budget keeps the total conductance on each OTA output
+       below 8 % of Gm at every corner. The sizing prints it together with
+       the attenuation that the synthesis model predicts from it. The
+       integrator DC gain row (40 dB, stretch) is out of reach and stays
+       printed with its best figure.
+     - Not built yet (a sizing test of the loss ratio against the ota_ac
+       bench, and the response bench at ss_hot and ff_hot).
+   * - P-3
+     - The PSP cards model gate tunnelling. An attenuator gate pair
+       (0.2/10 and 0.4/10 um) shows 5.3 nS at ff and 125 C (about 0.9 nS
+       per um2), 1.8 nS at ff and -40 C, and a DC gate current near 1 nA.
+       Two such gates on a node are 14 % of a 74 nA/V Gm at ff_hot, which
+       is more than the whole loss budget.
+     - High
+     - The gate area on the nodes is kept small, and Gm is raised together
+       with the unit capacitor until the leakage is a small part of the
+       budget, with the array over the OTAs if needed. This also helps the
+       noise (DR-6). The ota_ac bench measures the input conductance.
+     - Not built yet (ota_ac at six corners and the response bench at
+       ff_hot).
+   * - P-4
+     - With M1 at 0.4/10 um an attenuator channel draws 1.6 to 2.0 uA at
+       ff_cold, so five OTAs take 44 uA, and with the buffers added the
+       50 uA row fails.
+     - High
+     - M1 at 0.2/10 um with M2 at 0.4/10 um (or an equivalent) draws 0.56
+       to 1.15 uA per channel and 17.3 to 27.0 uA for five OTAs, with the
+       same gain and third harmonic. Its mismatch goes into the offset
+       budget (DR-7).
+     - Not built yet (the supply current row at six corners, and the
+       offset budget against the Monte Carlo).
+   * - P-5
+     - A plain NMOS copy of the tail current for the loads (R2-1) runs
+       31 % high at tt, because its drain sits at 0.81 V against 0.23 V on
+       the tail.
+     - Medium
+     - The copy is cascoded or held at the drain voltage of the tail.
+     - Not built yet (the stack table printing the current of the copy
+       against that of the tail at six corners).
+   * - P-6
+     - With the telescopic stack biased for the operating point (Gm/gout
+       24 to 26 at 125 C), the loss at ff_hot is still 18 % of a 74 nA/V
+       Gm, because two attenuator gate pairs leak 10.6 nS there. The
+       attenuation row therefore fails at ff_hot with today's 15 um cells.
+       At 150 nA/V with 0.15/8 and 0.3/8 um attenuators the loss falls to
+       9.0 % (about 26 dB) and to 1.8 to 4.6 % at the other corners, and
+       five OTAs draw 18 to 27 uA. The tail then holds only 28 mV and the
+       PMOS devices 46 to 48 mV at ss_hot.
+     - High
+     - The loss budget is 8 % of Gm at every corner. The sizing study
+       sweeps the unit cell (15 to 21 um at least), the attenuator gate
+       area and the cascode lengths, and the layout plans for an array
+       about twice today's area, over the OTAs if needed.
+     - Not built yet (the sizing study table at six corners and the
+       response bench at ff_hot).
