@@ -16,7 +16,7 @@ Vcas vcas gate_copy dc 30m
 dc vout 0.3 0.9 0.01
 let error_pct = (-i(vout) / 100n - 1) * 100
 
-* both ends of the sweep, so that neither sign is dropped
+* largest and smallest over the sweep, so that signoff judges both signs
 let mirror_error_pct = vecmax(error_pct)
 print mirror_error_pct
 let mirror_error_pct = vecmin(error_pct)
