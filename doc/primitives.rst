@@ -245,3 +245,39 @@ the input cascode falls into triode. M3 and M4 are two 2/2 um fingers each.
      - gates of the cascodes
    * - vss
      - sources of M1 and M2, guard ring, bodies and dummies
+
+Results of the pair and mirror
+------------------------------
+
+The figures below come from ``make test``. Its ``signoff run
+signoff/primitives.toml`` runs the ``mirror`` and ``pair`` benches on the
+extracted cells and writes ``build/signoff/primitives/spec/table.md``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - ``diff_pair.area_um2`` (NMOS), ``diff_pair_pmos.area_um2``
+     - 1264.5 um2, 1313.7 um2
+   * - ``cascode_mirror.area_um2``
+     - 1163.4 um2
+   * - ``mirror_error_pct`` over the six corners and 0.3 to 0.9 V out
+     - -0.86 % (ss_hot, at 0.3 V) to +0.79 % (ff_hot)
+   * - ``pair_offset_mv``, 30 samples at tt, mean and 3 sigma
+     - -4.22 to +4.65 mV (sigma 1.48 mV)
+
+The mirror bench holds vcas 30 mV above the mirror gate with an ideal
+source, so the mirror devices sit at 0.22 to 0.32 V of drain voltage over the
+corners. At ss_hot and 0.3 V out the output cascode is close to the edge of
+saturation, which sets the low end. The pair bench servoes g1 so that the
+operating point nulls the differential output across two equal 2 Mohm loads,
+with 200 nA in the tail and g2 at 0.55 V.
+
+The Pelgrom estimate of the offset sigma is sqrt(2) times 3.9 mV um over
+the square root of 20 um2, which is 1.23 mV. The coefficient is the kit's
+one-device figure (``sg13g2_lv_nmos_delvto_mm`` in the NMOS mismatch
+library). ``tests/test_pair_bench.py`` runs the 30 seeds on the reference
+schematic and gets 1.28 mV. The extracted cell draws other random numbers,
+because its devices come in another order, and gives 1.48 mV.
+
