@@ -22,7 +22,7 @@ params = $(if $(PARAMS_$(1)),'$(PARAMS_$(1))')
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice)
 
-.PHONY: all layouts netlists kit test unit signoff clean
+.PHONY: all layouts netlists kit test unit check-layout signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists
@@ -44,11 +44,15 @@ kit:
 	@test -f $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/psp103.osdi || \
 	  { echo "missing $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/osdi/psp103.osdi (PDK=$(PDK))" >&2; exit 1; }
 
-test: unit signoff
+test: unit check-layout signoff
 
 unit: all build/extracted/cap_array.spice
 	$(PYTHON) checks/cap_centroids.py build/gds/cap_array.gds
 	$(PYTHON) -m pytest -q tests
+
+# guard rings, row dummies and dummy rings, read from the drawn shapes
+check-layout: $(GDS)
+	$(PYTHON) checks/layout_rules.py $(GDS)
 
 # The unit-capacitance test simulates the netlist that signoff extracts.
 build/extracted/%.spice: build/gds/%.gds build/spice/%.spice
