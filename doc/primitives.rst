@@ -281,3 +281,47 @@ library). ``tests/test_pair_bench.py`` runs the 30 seeds on the reference
 schematic and gets 1.28 mV. The extracted cell draws other random numbers,
 because its devices come in another order, and gives 1.48 mV.
 
+Layout rule check
+-----------------
+
+LVS and R-C extraction cannot see an open guard ring or a missing dummy,
+because neither changes the netlist that matters. ``checks/layout_rules.py``
+therefore reads a GDS and finds the structures from its shapes alone, never
+from what the generators print. ``make check-layout`` runs it on every
+primitive, and ``make test`` runs that target.
+
+The check flattens the cell and traces the nets through diffusion, poly,
+contacts, every metal and via, and the MIM top plates, naming each net by
+the texts on its metal. A guard ring is a tap band (Activ with contacts and
+no gate over it) with a hole, and each channel (GatPoly over Activ) and each
+MIM cell belongs to the innermost ring whose hole holds it. Among the
+channels of one ring, a gate net that is also a source or drain makes a
+mirror, and two gate nets make a pair. A dummy is a channel whose gate,
+source and drain are all on the ring's net.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Message
+   * - a tap band round a structure that does not close
+     - guard ring is open
+   * - no tap band round a structure
+     - has no guard ring
+   * - a ring whose net carries no text
+     - not tied to a labelled net
+   * - a pair or mirror row that does not start or end with a dummy
+     - no dummy at the left end, no dummy at the right end
+   * - an empty place in the outer ring of an array
+     - dummy ring is incomplete
+   * - an array whose outer cells are all active
+     - has no dummy ring
+   * - an outer cell with a plate off the ring's net
+     - is not on the guard-ring net
+
+A missing, empty or unreadable file, and a file with none of these
+structures, fails with its own message. The planted fault
+``dummy_ring_deleted`` leaves the dummy cells out of ``cap_array.py``, and
+signoff's faults check runs ``make check-layout`` on the copy and expects
+"dummy ring" in what it prints.
+
