@@ -129,11 +129,6 @@ def check(path):
         if not name_of(ring["net"]):
             errors.append(f"{cell}: guard ring at {place(trace.um(ring['box']))} is not tied to a labelled net")
 
-    def ring_around(box):
-        """The innermost ring whose hole holds the whole box."""
-        around = [ring for ring in rings if (db.Region(box) - ring["hole"]).is_empty()]
-        return min(around, key=lambda ring: ring["hole"].area()) if around else None
-
     def unclosed(box, what):
         for polygon in taps:
             if polygon.bbox().contains(box.p1) and polygon.bbox().contains(box.p2):
@@ -147,7 +142,7 @@ def check(path):
     loose = {"channels": [], "mims": []}
     for kind, boxes in (("channels", channels), ("mims", mims)):
         for box in boxes:
-            ring = ring_around(box)
+            ring = innermost(rings, box)
             if ring is None:
                 loose[kind].append(box)
             else:
@@ -175,6 +170,12 @@ def check(path):
     if not rings and not mims and not channels:
         raise CheckError(f"{path}: no capacitor array, pair, mirror or guard ring")
     return counts, errors
+
+
+def innermost(rings, box):
+    """The ring with the smallest hole that holds the whole box, or None."""
+    around = [ring for ring in rings if (db.Region(box) - ring["hole"]).is_empty()]
+    return min(around, key=lambda ring: ring["hole"].area()) if around else None
 
 
 def terminals(trace, box):

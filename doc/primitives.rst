@@ -320,7 +320,10 @@ source and drain are all on the ring's net.
      - is not on the guard-ring net
 
 A missing, empty or unreadable file, and a file with none of these
-structures, fails with its own message. The planted fault
+structures, fails with its own message. Note that a structure outside any
+closed ring is reported only as unringed: its rows are not checked for
+dummies and it is not counted as a pair or mirror, because a dummy is
+defined by the ring's net. The planted fault
 ``dummy_ring_deleted`` leaves the dummy cells out of ``cap_array.py``, and
 signoff's faults check runs ``make check-layout`` on the copy and expects
 "dummy ring" in what it prints.

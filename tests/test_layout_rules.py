@@ -158,3 +158,12 @@ def test_unusable_input_is_refused(tmp_path, kind):
     result = run_check(path)
     assert result.returncode != 0
     assert phrase in result.stdout + result.stderr
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_structure_belongs_to_the_innermost_ring_in_either_order(order):
+    holes = [db.Region(db.Box(-100, -100, 100, 100)), db.Region(db.Box(-50, -50, 50, 50))]
+    rings = [{"hole": holes[index], "name": ("outer", "inner")[index]} for index in order]
+    assert layout_rules.innermost(rings, db.Box(-10, -10, 10, 10))["name"] == "inner"
+    assert layout_rules.innermost(rings, db.Box(-80, -10, -60, 10))["name"] == "outer"
+    assert layout_rules.innermost(rings, db.Box(-120, -10, -60, 10)) is None
