@@ -54,8 +54,10 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
      - The ripple entry stays as named and becomes a listed miss if it
        survives. A second entry holds the same patch against
        ``attenuation_100k_db``. The edge and ripple definitions stay.
-     - Not built yet (a scipy test of the shorted ladder, and the faults
-       check on both entries).
+     - ``tests/test_synthesis.py`` models the shorted ladder with Gm
+       retuned and finds 0.50 dB of ripple and 9.8 dB of attenuation at
+       100 kHz (``python3 -m gmc_filter.synthesis``). The faults check on
+       both entries is not built yet.
    * - DR-4
      - At ss_hot with MIM wcs the pair gate sits near 0.65 V and needs
        about 0.59 V of gate-source voltage, so the tail gets 0.1 V or less
@@ -84,8 +86,11 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
        conductance at the tuned bias, and sizing and the cross-check add
        them to every node. Gm centres near 7.4e-8 A/V. The 2 % and 0.5 dB
        limits stay.
-     - Not built yet (the cross-check at tt on the extracted netlist, and
-       cases with the device capacitance or the conductance removed).
+     - ``tests/test_synthesis.py`` covers the model cases: 184 fF on each
+       node side at a fixed Gm moves the edge from 30.00 to 24.28 kHz, a
+       model without it misses that case by more than 2 %, and an output
+       conductance moves the tuned Gm. The cross-check at tt on the
+       extracted netlist is not built yet.
    * - DR-6
      - Five OTAs add 2.29 times the noise of one, the kit's attenuation is
        6.3 to 6.8 rather than 5.4, and one input path alone gives
