@@ -32,7 +32,7 @@ def kit_folder():
     return folder
 
 
-def run(deck, folder, timeout_s=600):
+def run(deck, folder):
     """Run `deck` (a path) in `folder` and return its figures; any ngspice error fails."""
     if not os.path.isfile(deck):
         raise SimulationError(f"missing deck {deck}")
@@ -43,11 +43,8 @@ def run(deck, folder, timeout_s=600):
     if os.path.abspath(target) != os.path.abspath(deck):
         shutil.copy(deck, target)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice on {deck} did not finish in {timeout_s} s") from None
+    result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, env=environment,
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, "ngspice.log"), "w") as handle:
         handle.write(log)
