@@ -21,14 +21,16 @@ params = $(if $(PARAMS_$(1)),'$(PARAMS_$(1))')
 
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice)
+TABLES := build/gmid/nmos.csv build/gmid/pmos.csv
 
-.PHONY: all layouts netlists kit test unit check-layout signoff clean
+.PHONY: all layouts netlists tables kit test unit check-layout signoff clean
 .DELETE_ON_ERROR:
 
-all: layouts netlists
+all: layouts netlists tables
 
 layouts: $(GDS)
 netlists: $(SPICE)
+tables: $(TABLES)
 
 build/gds/%.gds: $(LIBRARY) | kit
 	@mkdir -p $(@D)
@@ -38,6 +40,10 @@ build/gds/%.gds: $(LIBRARY) | kit
 build/spice/%.spice: $(LIBRARY)
 	@mkdir -p $(@D)
 	$(PYTHON) -m sg13g2_primitives.schematic $(call generator,$*) $(call params,$*) > $@
+
+# gm/ID tables of both devices at the six corners, written together by one run
+$(TABLES) &: gmc_filter/gmid.py signoff/gmc_filter.limits.toml | kit
+	$(PYTHON) -m gmc_filter.gmid --out build/gmid
 
 # The kit's .spiceinit builds its paths from $PDK_ROOT/$PDK, so a wrong PDK stops here.
 kit:

@@ -1,0 +1,311 @@
+"""gm/ID tables of sg13_lv_nmos and sg13_lv_pmos at the CI corners: python3 -m gmc_filter.gmid --out build/gmid"""
+
+import argparse
+import csv
+import functools
+import math
+import os
+import shlex
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+
+import numpy as np
+
+from benches import ngspice
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+LIMITS = os.path.join(ROOT, "signoff", "gmc_filter.limits.toml")
+FOLDER = os.path.join(ROOT, "build", "gmid")
+
+# device: (kit subcircuit, polarity)
+DEVICES = {"nmos": ("sg13_lv_nmos", 1), "pmos": ("sg13_lv_pmos", -1)}
+LENGTHS_UM = (1, 2, 5, 8, 10, 20)
+WIDTH_UM = 1.0
+STEP_V = 0.005
+
+COLUMNS = ("corner", "l_um", "vgs", "id_a_per_um", "gm_id", "vdss", "gain", "gate_s_per_um2")
+FIGURES = COLUMNS[2:]
+OPERATING_POINT = ("ids", "gds", "vdss", "ige")
+
+DECK = """gm/ID sweep of {model} at {corner}
+.lib cornerMOSlv.lib mos_{process}
+.temp {temp:g}
+{instances}
+Vd d 0 {vd:g}
+Vg g 0 0
+.control
+save {vectors}
+dc Vg 0 {vg_end:g} {vg_step:g}
+set wr_singlescale
+set wr_vecnames
+wrdata sweep.txt {vectors}
+.endc
+.end
+"""
+
+
+class TableError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+def corners(limits=LIMITS):
+    try:
+        with open(limits, "rb") as handle:
+            entries = tomllib.load(handle).get("corner", [])
+    except FileNotFoundError:
+        raise TableError(f"missing limits file {limits}") from None
+    if not entries:
+        raise TableError(f"no [[corner]] entries in {limits}")
+    try:
+        return [Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
+                for entry in entries]
+    except (KeyError, TypeError, ValueError) as error:
+        raise TableError(f"a [[corner]] entry in {limits} lacks name, process, vdd or temp ({error})") from None
+
+
+# simulation
+
+def device_path(model, index):
+    return f"@n.xm{index}.n{model}"
+
+
+def sweep(device, corner, lengths, step, folder):
+    """Rows of one device at one corner, every length side by side on a shared gate and drain."""
+    model, polarity = DEVICES[device]
+    instances = "\n".join(f"XM{index} d g 0 0 {model} w={WIDTH_UM:g}u l={length:g}u"
+                          for index, length in enumerate(lengths, 1))
+    vectors = " ".join(f"{device_path(model, index)}[{name}]"
+                       for index in range(1, len(lengths) + 1) for name in OPERATING_POINT)
+    deck = DECK.format(model=model, corner=corner.name, process=corner.process, temp=corner.temp,
+                       instances=instances, vd=polarity * corner.vdd / 2, vectors=vectors,
+                       vg_end=polarity * corner.vdd, vg_step=polarity * step)
+
+    os.makedirs(folder, exist_ok=True)
+    deck_path = os.path.join(folder, f"{device}_{corner.name}.sp")
+    with open(deck_path, "w") as handle:
+        handle.write(deck)
+    ngspice.run(deck_path, folder)
+
+    data_path = os.path.join(folder, "sweep.txt")
+    with open(data_path) as handle:
+        names = handle.readline().split()
+        values = np.loadtxt(handle, ndmin=2)
+    if values.shape[1] != len(names) or values.shape[0] < 3:
+        raise ngspice.SimulationError(f"{data_path} holds {values.shape[0]} points of {len(names)} vectors")
+    columns = dict(zip(names, values.T))
+
+    # PSP reports ids, gds, vdss and ige in the device's own frame, so PMOS values are magnitudes already.
+    vgs = np.round(np.abs(values[:, 0]), 6)
+    rows = []
+    for index, length in enumerate(lengths, 1):
+        ids, gds, vdss, ige = (columns[f"{device_path(model, index)}[{name}]"] for name in OPERATING_POINT)
+        if np.any(ids <= 0) or np.any(gds <= 0):
+            raise ngspice.SimulationError(f"{device} L = {length:g} um at {corner.name}: "
+                                          f"ids or gds not positive in {data_path}")
+
+        # PSP's own gm is that of the drain terminal and takes in the gate-drain tunnelling, which turns it
+        # negative below about 1 fA/um in a cold PMOS. We differentiate the channel current instead.
+        gm = np.gradient(ids, vgs, edge_order=2)
+
+        # The gate conductance is that of a 1 um wide gate at VDS = vdd/2 and does not scale exactly with area.
+        # At ff_hot and 0.7 V a 0.2/10 gate conducts twice as much per um2, and a gate at VDS = 0 three times.
+        gate = np.gradient(ige, vgs, edge_order=2)
+        for point in range(len(vgs)):
+            rows.append((corner.name, float(length), vgs[point], ids[point] / WIDTH_UM, gm[point] / ids[point],
+                         vdss[point], gm[point] / gds[point], gate[point] / (WIDTH_UM * length)))
+    return rows
+
+
+def write(path, rows, command):
+    partial = path + ".partial"
+    with open(partial, "w", newline="") as handle:
+        handle.write(f"# generated by {command}\n")
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for corner, length, vgs, *figures in rows:
+            writer.writerow([corner, f"{length:g}", f"{vgs:.4f}", *(f"{value:.6g}" for value in figures)])
+    os.replace(partial, path)
+
+
+def build(out, devices=tuple(DEVICES), lengths=LENGTHS_UM, corner_names=None, workers=4, step=STEP_V,
+          limits=LIMITS, command="gmc_filter.gmid.build"):
+    """Simulate and write one table per device under `out`; returns the paths written."""
+    ngspice.kit_folder()
+    chosen = corners(limits)
+    if corner_names is not None:
+        known = {corner.name: corner for corner in chosen}
+        unknown = [name for name in corner_names if name not in known]
+        if unknown:
+            raise TableError(f"unknown corner {unknown[0]!r} (the limits file has {', '.join(known)})")
+        chosen = [known[name] for name in corner_names]
+    for device in devices:
+        if device not in DEVICES:
+            raise TableError(f"unknown device {device!r} (known: {', '.join(DEVICES)})")
+
+    jobs = [(device, corner) for device in devices for corner in chosen]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(sweep, device, corner, lengths, step,
+                               os.path.join(out, "runs", f"{device}_{corner.name}"))
+                   for device, corner in jobs]
+        try:
+            results = [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+    paths = []
+    for device in devices:
+        rows = [row for (name, _), result in zip(jobs, results) if name == device for row in result]
+        path = os.path.join(out, f"{device}.csv")
+        write(path, rows, command)
+        paths.append(path)
+    return paths
+
+
+# reading
+
+@functools.lru_cache(maxsize=8)
+def _read(path, stamp, limits):
+    known = [corner.name for corner in corners(limits)]
+    points = {}
+    seen_header = False
+    with open(path, newline="") as handle:
+        for number, fields in enumerate(csv.reader(handle), 1):
+            if not fields or fields[0].startswith("#"):
+                continue
+            where = f"{path} line {number}"
+            if not seen_header:
+                if tuple(field.strip() for field in fields) != COLUMNS:
+                    raise TableError(f"{where}: header {','.join(fields)} is not {','.join(COLUMNS)}")
+                seen_header = True
+                continue
+            if len(fields) != len(COLUMNS):
+                raise TableError(f"{where}: {len(fields)} columns where the header has {len(COLUMNS)}")
+            corner = fields[0].strip()
+            if corner not in known:
+                raise TableError(f"{where}: unknown corner {corner!r} (the limits file has {', '.join(known)})")
+            numbers = []
+            for column, text in zip(COLUMNS[1:], fields[1:]):
+                try:
+                    value = float(text)
+                except ValueError:
+                    value = math.nan
+                if not math.isfinite(value):
+                    raise TableError(f"{where}: {column} is {text!r}, not a number")
+                numbers.append(value)
+            if numbers[2] <= 0:
+                raise TableError(f"{where}: id_a_per_um is {fields[3]!r}, not positive")
+            points.setdefault((corner, numbers[0]), []).append(numbers[1:])
+    if not points:
+        raise TableError(f"{path} holds no rows")
+
+    table = {}
+    for key, rows in points.items():
+        array = np.array(sorted(rows))
+        figures = {}
+        for column, values in zip(FIGURES, array.T):
+            values.flags.writeable = False
+            figures[column] = values
+        table[key] = figures
+    return table
+
+
+def load(device, folder=FOLDER, limits=LIMITS):
+    """The table of `device` as {(corner, l_um): {figure: array over vgs}}, checked against the limits file."""
+    if device not in DEVICES:
+        raise TableError(f"unknown device {device!r} (known: {', '.join(DEVICES)})")
+    path = os.path.join(folder, f"{device}.csv")
+    try:
+        status = os.stat(path)
+    except FileNotFoundError:
+        raise TableError(f"missing gm/ID table {path} (make tables writes it)") from None
+    return _read(path, (status.st_mtime_ns, status.st_size), limits)
+
+
+def curve(table, device, corner, l_um):
+    corners_held = sorted({name for name, _ in table})
+    if corner not in corners_held:
+        raise TableError(f"unknown corner {corner!r} (the {device} table has {', '.join(corners_held)})")
+    lengths = sorted(length for name, length in table if name == corner)
+    for length in lengths:
+        if math.isclose(length, l_um, rel_tol=1e-9):
+            return table[(corner, length)]
+    raise TableError(f"no L = {l_um:g} um in the {device} table at {corner} "
+                     f"(it has {', '.join(f'{length:g}' for length in lengths)})")
+
+
+def at(device, corner, l_um, gm_id=None, id_per_um=None, folder=FOLDER, limits=LIMITS):
+    """One point of the table at a gm/ID or a current per um of width, as {figure: value}.
+
+    Between two rows every figure is linear in the step, except ID, which is
+    geometric. A gm/ID is looked up from the peak towards strong inversion.
+    """
+    if (gm_id is None) == (id_per_um is None):
+        raise TableError("give exactly one of gm_id and id_per_um")
+    points = curve(load(device, folder, limits), device, corner, l_um)
+
+    if gm_id is not None:
+        name, target = "gm/ID", float(gm_id)
+        start = int(np.argmax(points["gm_id"]))
+        key = points["gm_id"][start:]
+    else:
+        name, target = "ID", float(id_per_um)
+        start = 0
+        if target <= 0:
+            raise TableError(f"ID per um must be positive, not {id_per_um!r}")
+        key = np.log(points["id_a_per_um"])
+        target = math.log(target)
+
+    for index in range(len(key) - 1):
+        low, high = key[index], key[index + 1]
+        if min(low, high) <= target <= max(low, high) and low != high:
+            fraction = (target - low) / (high - low)
+            break
+    else:
+        shown = (key.min(), key.max()) if gm_id is not None else (math.exp(key.min()), math.exp(key.max()))
+        raise TableError(f"{name} {gm_id if gm_id is not None else id_per_um:g} is outside "
+                         f"{shown[0]:.4g} to {shown[1]:.4g} for {device} L = {l_um:g} um at {corner}")
+
+    row = start + index
+    result = {}
+    for column in FIGURES:
+        low, high = points[column][row], points[column][row + 1]
+        if column == "id_a_per_um":
+            result[column] = math.exp(math.log(low) + fraction * (math.log(high) - math.log(low)))
+        else:
+            result[column] = float(low + fraction * (high - low))
+    return result
+
+
+def main(argv=None):
+    arguments = sys.argv[1:] if argv is None else list(argv)
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/gmid")
+    parser.add_argument("--workers", type=int, default=4, help="ngspice runs side by side (default 4)")
+    args = parser.parse_args(arguments)
+    if args.workers < 1:
+        parser.error("--workers must be at least 1")
+    command = shlex.join(["python3", "-m", "gmc_filter.gmid", *arguments])
+    try:
+        paths = build(args.out, workers=args.workers, command=command)
+    except (ngspice.SimulationError, TableError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for path in paths:
+        print(f"wrote {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
