@@ -20,7 +20,7 @@ generator = $(or $(GENERATOR_$(1)),$(1))
 params = $(if $(PARAMS_$(1)),'$(PARAMS_$(1))')
 
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
-SPICE := $(PRIMITIVES:%=build/spice/%.spice)
+SPICE := $(PRIMITIVES:%=build/spice/%.spice) build/spice/ota.spice
 TABLES := build/gmid/nmos.csv build/gmid/pmos.csv
 
 .PHONY: all layouts netlists tables kit test unit check-layout signoff clean
@@ -36,6 +36,11 @@ build/gds/%.gds: $(LIBRARY) | kit
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r sg13g2_primitives/build.py -rd cell=$(call generator,$*) -rd out=$@ \
 	  $(if $(PARAMS_$*),-rd params=$(call params,$*))
+
+# the OTA's netlist is rendered from its template at the chosen sizes
+build/spice/ota.spice: gmc_filter/sizing.py gmc_filter/templates/ota.spice.j2
+	@mkdir -p $(@D)
+	$(PYTHON) -m gmc_filter.sizing render --out $@
 
 build/spice/%.spice: $(LIBRARY)
 	@mkdir -p $(@D)
@@ -55,6 +60,12 @@ test: unit check-layout signoff
 unit: all build/extracted/cap_array.spice
 	$(PYTHON) checks/cap_centroids.py build/gds/cap_array.gds
 	$(PYTHON) -m pytest -q tests
+
+# The sizing study of the OTA at the six corners, and the rules on the chosen design.
+# It is not part of `make test`: the node loss rule at ff_hot is open in signoff/pending.
+sizing: | kit
+	$(PYTHON) -m gmc_filter.sizing study --workers $(or $(WORKERS),4) > build/sizing_study.txt
+	$(PYTHON) -m gmc_filter.sizing check --workers $(or $(WORKERS),4)
 
 # guard rings, row dummies and dummy rings, read from the drawn shapes
 check-layout: $(GDS)

@@ -42,7 +42,8 @@ def run(deck, folder):
     target = os.path.join(folder, os.path.basename(deck))
     if os.path.abspath(target) != os.path.abspath(deck):
         shutil.copy(deck, target)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    # this ngspice build keeps a second busy thread unless OMP_THREAD_LIMIT is set too
+    environment = dict(os.environ, OMP_NUM_THREADS="1", OMP_THREAD_LIMIT="1")
     result = subprocess.run(["ngspice", "-b", os.path.basename(deck)], cwd=folder, env=environment,
                             capture_output=True, text=True)
     log = result.stdout + result.stderr

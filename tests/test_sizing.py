@@ -203,8 +203,6 @@ def test_garbled_transfer_line_fails(tmp_path, line):
         sizing.third_harmonic(str(path))
 
 
-@pytest.mark.xfail(strict=True, reason="third_harmonic takes 'nan' as a number, so a transfer with a nan current "
-                                       "gives an HD3 of nan, which no comparison ever breaks")
 def test_transfer_with_a_nan_current_fails(tmp_path):
     path = write_transfer(tmp_path / "transfer.txt", lambda vd1: 1e-7 * vd1)
     path.write_text(path.read_text() + "0.1 nan\n")
@@ -295,8 +293,6 @@ def test_attenuator_m2_is_twice_m1():
         assert second == pytest.approx(2 * first), f"{name}: M1 W/L {first:g}, M2 W/L {second:g}"
 
 
-@pytest.mark.xfail(strict=True, reason="candidate() builds M2 from the attenuator's width and length alone, so a "
-                                       "series count given to the attenuator is lost on M2, which comes out at 4 times M1's W/L")
 def test_attenuator_m2_is_twice_m1_with_series_segments():
     size = sizing.CHOSEN.sizes["attenuator"]
     chosen = sizing.candidate("attenuator_in_series", attenuator=(size["w"], size["l"] / 2, 2))
