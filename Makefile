@@ -64,6 +64,7 @@ unit: all build/extracted/cap_array.spice
 # The sizing study of the OTA at the six corners, and the rules on the chosen design.
 # It is not part of `make test`: the node loss rule at ff_hot is open in signoff/pending.
 sizing: | kit
+	@mkdir -p build
 	$(PYTHON) -m gmc_filter.sizing study --workers $(or $(WORKERS),4) > build/sizing_study.txt
 	$(PYTHON) -m gmc_filter.sizing check --workers $(or $(WORKERS),4)
 

@@ -69,12 +69,12 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
        The tail is a single device unless the stack table allows a
        cascode. The sizing computes every branch's stack at every corner
        and fails below 50 mV above saturation.
-     - Not built yet (an OTA operating point at the tuned vtune at every
-       CI corner, and the response bench at tt and ss_hot). ``diff_pair``
-       is drawn and signed off at a size near the pair of the fix (each
-       device W/L 1/20 um as two chains of two 0.5/10 um fingers in
-       series), while the stack table and the OTA operating point are
-       still not built.
+     - ``python3 -m gmc_filter.sizing check`` takes the OTA's operating
+       point at the tuned tail current at every CI corner and fails below
+       50 mV above vdss. The chosen design holds 51 mV or more, with the
+       tail at 104 mV or more (``doc/ota.rst``). ``tests/test_sizing.py``
+       tests the rule at 49 and 51 mV. ``diff_pair`` is drawn and signed
+       off near the pair of the fix. The response bench is not built yet.
    * - DR-5
      - Each attenuator input adds about 92 fF, so each node carries about
        184 fF more than its MIM (18 % of C1, 27 % of C3). At fixed Gm the
@@ -367,8 +367,10 @@ Their findings changed the plan as below, and no limit was eased.
        at vcm, and the thd bench judges the swing. The sizing chooses
        between the telescopic stack biased for the operating point and a
        single NMOS cascode with a long composite PMOS load.
-     - Not built yet (the stack table at six corners and the thd bench at
-       six corners).
+     - The stack table of ``gmc_filter/sizing.py`` at six corners, with
+       the outputs at vcm, chose the telescopic stack. The single cascode
+       with a long load lost its common mode (-87 mV at ss_hot). The thd
+       bench is not built yet.
    * - P-2
      - The output conductance of the OTA is too high at 125 C. Gm/gout is
        9.0 to 9.8 with an NMOS cascode and an 8/10 load, 11.8 to 12.7 with
@@ -381,8 +383,12 @@ Their findings changed the plan as below, and no limit was eased.
        the attenuation that the synthesis model predicts from it. The
        integrator DC gain row (40 dB, stretch) is out of reach and stays
        printed with its best figure.
-     - Not built yet (a sizing test of the loss ratio against the ota_ac
-       bench, and the response bench at ss_hot and ff_hot).
+     - The sizing prints the loss and the model's attenuation at every
+       corner. The chosen design has 9.8 % at ff_hot (30.6 dB in the
+       model) and at most 5.7 % elsewhere, so the rule is open under
+       ``design:sizing``. ``tests/test_sizing.py`` compares the loss at tt
+       with an AC run of the rendered OTA. The ota_ac and response benches
+       are not built yet.
    * - P-3
      - The PSP cards model gate tunnelling. An attenuator gate pair
        (0.2/10 and 0.4/10 um) shows 5.3 nS at ff and 125 C (about 0.9 nS
@@ -394,8 +400,10 @@ Their findings changed the plan as below, and no limit was eased.
        with the unit capacitor until the leakage is a small part of the
        budget, with the array over the OTAs if needed. This also helps the
        noise (DR-6). The ota_ac bench measures the input conductance.
-     - Not built yet (ota_ac at six corners and the response bench at
-       ff_hot).
+     - The sizing measures the DC gate conductance of one channel at every
+       corner (2.3 nS at ff_hot with 0.15/5 and 0.3/5 um attenuators) and
+       raised the unit cell to 21 um. ota_ac and the response bench at
+       ff_hot are not built yet.
    * - P-4
      - With M1 at 0.4/10 um an attenuator channel draws 1.6 to 2.0 uA at
        ff_cold, so five OTAs take 44 uA, and with the buffers added the
@@ -405,16 +413,18 @@ Their findings changed the plan as below, and no limit was eased.
        to 1.15 uA per channel and 17.3 to 27.0 uA for five OTAs, with the
        same gain and third harmonic. Its mismatch goes into the offset
        budget (DR-7).
-     - Not built yet (the supply current row at six corners, and the
-       offset budget against the Monte Carlo).
+     - The sizing prints the supply of one OTA: at most 7.02 uA at
+       ff_cold with M1 at 0.15/5 um, 35.1 uA for five. The supply row and
+       the offset budget are not built yet.
    * - P-5
      - A plain NMOS copy of the tail current for the loads (R2-1) runs
        31 % high at tt, because its drain sits at 0.81 V against 0.23 V on
        the tail.
      - Medium
      - The copy is cascoded or held at the drain voltage of the tail.
-     - Not built yet (the stack table printing the current of the copy
-       against that of the tail at six corners).
+     - The copy is held at the tail's drain voltage by a replica of pair A
+       and its cascode. The sizing prints the copy against the tail at six
+       corners (within 0.6 %) and fails beyond 5 %.
    * - P-6
      - With the telescopic stack biased for the operating point (Gm/gout
        24 to 26 at 125 C), the loss at ff_hot is still 18 % of a 74 nA/V
@@ -429,5 +439,8 @@ Their findings changed the plan as below, and no limit was eased.
        sweeps the unit cell (15 to 21 um at least), the attenuator gate
        area and the cascode lengths, and the layout plans for an array
        about twice today's area, over the OTAs if needed.
-     - Not built yet (the sizing study table at six corners and the
-       response bench at ff_hot).
+     - The sizing study in ``doc/ota.rst`` swept the unit cell (15, 18, 21
+       and 23 um), the attenuator (0.15/4, 0.15/5, 0.15/8 um), the pair,
+       the cascodes and the loads at six corners. The loss at ff_hot falls
+       from 14.9 % at 15 um to 8.7 % at 23 um, where the tail runs out of
+       room at ss_hot. The response bench at ff_hot is not built yet.
