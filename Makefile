@@ -26,7 +26,7 @@ TABLES := build/gmid/nmos.csv build/gmid/pmos.csv
 .PHONY: all layouts netlists tables kit test unit check-layout signoff clean
 .DELETE_ON_ERROR:
 
-all: layouts netlists tables
+all: layouts netlists tables corners
 
 layouts: $(GDS)
 netlists: $(SPICE)
@@ -36,6 +36,12 @@ build/gds/%.gds: $(LIBRARY) | kit
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r sg13g2_primitives/build.py -rd cell=$(call generator,$*) -rd out=$@ \
 	  $(if $(PARAMS_$*),-rd params=$(call params,$*))
+
+# the chosen OTA's bias and Gm target at each corner, which the OTA benches read
+CORNER_TABLE := build/sizing/ota_corners.csv
+corners: $(CORNER_TABLE)
+$(CORNER_TABLE): gmc_filter/sizing.py gmc_filter/synthesis.py gmc_filter/templates/ota.spice.j2 signoff/gmc_filter.limits.toml | kit
+	$(PYTHON) -m gmc_filter.sizing table --workers $(or $(WORKERS),2) --out $@
 
 # the OTA's netlist is rendered from its template at the chosen sizes
 build/spice/ota.spice: gmc_filter/sizing.py gmc_filter/templates/ota.spice.j2

@@ -34,6 +34,11 @@ def kit_folder():
 
 def run(deck, folder):
     """Run `deck` (a path) in `folder` and return its figures; any ngspice error fails."""
+    return dict(run_all(deck, folder))
+
+
+def run_all(deck, folder):
+    """The same run, returning every (name, value) in the order printed, a name printed twice kept twice."""
     if not os.path.isfile(deck):
         raise SimulationError(f"missing deck {deck}")
     kit = kit_folder()
@@ -53,11 +58,11 @@ def run(deck, folder):
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit code {result.returncode}"
         raise SimulationError(f"ngspice failed on {deck}: {detail}")
-    figures = {}
+    figures = []
     for line in log.splitlines():
         match = FIGURE.match(line)
         if match:
-            figures[match.group(1)] = float(match.group(2))
+            figures.append((match.group(1), float(match.group(2))))
     return figures
 
 

@@ -1,0 +1,97 @@
+"""Run one OTA testbench at one corner: python3 benches/ota_bench.py DECK [--corner C --header H --netlist N]
+
+signoff calls it once a corner with SIGNOFF_CORNER, SIGNOFF_HEADER and
+SIGNOFF_NETLIST set. The deck is netlisted by xschem from a testbench
+schematic. Its line '* tune' is replaced by the shared tuning script, and the
+corner's Gm target and bench biases come from the sizing's corner table.
+"""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from benches import ngspice  # noqa: E402
+from gmc_filter import sizing  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+TUNE = os.path.join(ROOT, "benches", "ota_tune.ctl")
+TABLE = os.path.join(ROOT, "build", "sizing", "ota_corners.csv")
+MARKER = "* tune"
+
+
+class BenchError(Exception):
+    pass
+
+
+def read(path, what):
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {what} {path}")
+    with open(path) as handle:
+        return handle.read()
+
+
+def assemble(deck_text, tune_text, header, netlist, row, vdd):
+    """The deck to run: title, models, cells, the corner's values, then the bench with its tuning in place."""
+    lines = deck_text.splitlines()
+    if not lines:
+        raise BenchError("the deck is empty")
+    if sum(line.strip() == MARKER for line in lines) != 1:
+        raise BenchError(f"the deck must hold the line '{MARKER}' exactly once, where the tuning goes")
+    body = []
+    for line in lines[1:]:
+        if line.strip() == MARKER:
+            body.extend(tune_text.splitlines())
+        elif line.strip().lower() != ".end":
+            body.append(line)
+    values = [
+        f".param vdd={vdd}",
+        f".param tail_guess={row['tuned_tail']:.6g} vcasn={row['vcasn']:.6g} vcasp={row['vcasp']:.6g}",
+        f".param follower_w={row['follower_w'] * 1e-6:.6g} follower_l={row['follower_l'] * 1e-6:.6g}",
+        f".csparam gm_target={row['gm_target']:.6g}",
+    ]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *values, *body, ".end", ""])
+
+
+def run(deck, corner, header, netlist, vdd, folder, table=TABLE):
+    rows = sizing.read_table(table)
+    if corner not in rows:
+        raise BenchError(f"the corner table {table} has no corner {corner!r}")
+    text = assemble(read(deck, "deck"), read(TUNE, "tuning script"), os.path.abspath(header),
+                    os.path.abspath(netlist), rows[corner], vdd)
+    target = os.path.join(folder, os.path.basename(deck))
+    os.makedirs(folder, exist_ok=True)
+    with open(target, "w") as handle:
+        handle.write(text)
+    return ngspice.run_all(target, folder)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", os.path.join("build", "ota_bench")))
+    parser.add_argument("--table", default=TABLE)
+    args = parser.parse_args(argv)
+    try:
+        for name in ("corner", "header", "netlist", "vdd"):
+            if not getattr(args, name):
+                raise BenchError(f"no {name}: give --{name} or run under signoff")
+        figures = run(args.deck, args.corner, args.header, args.netlist, args.vdd, args.folder, args.table)
+    except (BenchError, sizing.SizingError, ngspice.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    if not figures:
+        print(f"error: {args.deck} printed no figure", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
