@@ -23,7 +23,7 @@ GDS := $(PRIMITIVES:%=build/gds/%.gds)
 SPICE := $(PRIMITIVES:%=build/spice/%.spice) build/spice/ota.spice
 TABLES := build/gmid/nmos.csv build/gmid/pmos.csv
 
-.PHONY: all layouts netlists tables kit test unit check-layout signoff clean
+.PHONY: all layouts netlists tables corners kit test unit check-layout sizing signoff clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists tables corners
