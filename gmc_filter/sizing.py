@@ -519,20 +519,20 @@ def size_all(chosen, workers, folder):
 def report(chosen, table):
     lines = [f"{chosen.name} ({'telescopic' if chosen.telescopic else 'NMOS cascode, PMOS load'}, {chosen.unit_um:g} um cells, "
              f"array {area_um2(chosen.unit_um):.0f} um2)"]
-    header = ("corner", "Gm nA/V", "tail nA", "I uA", "cm mV", "loss %", "copy %", "HD3 %", "att dB", "ripple dB", "min room mV")
+    header = ("corner", "MIM Gm", "Gm nA/V", "tail nA", "I uA", "cm mV", "loss %", "copy %", "HD3 %", "att dB", "ripple dB", "min room mV")
     lines.append(" ".join(f"{item:>11s}" for item in header))
     for name, figures in table.items():
         rooms = [value for key, value in figures.items() if key.startswith("margin_")]
         room_name = min((key for key in figures if key.startswith("margin_")), key=lambda key: figures[key])
         lines.append(" ".join(f"{value:>11s}" for value in (
-            name, f"{figures['gm_target'] * 1e9:.1f}", f"{figures['tuned_tail'] * 1e9:.0f}", f"{figures['supply_a'] * 1e6:.2f}",
+            name, f"{figures['gm_mim_only'] * 1e9:.1f}", f"{figures['gm_target'] * 1e9:.1f}", f"{figures['tuned_tail'] * 1e9:.0f}", f"{figures['supply_a'] * 1e6:.2f}",
             f"{(figures['cm'] - VCM) * 1e3:+.1f}", f"{figures['loss'] * 100:.1f}", f"{figures['copy_error'] * 100:+.1f}",
             f"{figures['hd3_pct']:.2f}", f"{figures['model_attenuation_db']:.1f}", f"{figures['model_ripple_db']:.2f}",
             f"{min(rooms) * 1e3:.0f} {room_name[7:]}")))
     return "\n".join(lines)
 
 
-TABLE_COLUMNS = ("gm_target", "tuned_tail", "vcasn", "vcasp", "gout", "gin", "cout", "cin", "loss", "cm")
+TABLE_COLUMNS = ("gm_mim_only", "gm_target", "tuned_tail", "vcasn", "vcasp", "gout", "gin", "cout", "cin", "loss", "cm")
 
 
 def corner_table(table):
