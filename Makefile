@@ -52,6 +52,19 @@ build/spice/%.spice: $(LIBRARY)
 	@mkdir -p $(@D)
 	$(PYTHON) -m sg13g2_primitives.schematic $(call generator,$*) $(call params,$*) > $@
 
+# OTA testbench decks, netlisted from their schematics by xschem without a display
+BENCHES := build/benches/ota_gm_vd_tb.spice build/benches/ota_integrator_tb.spice build/benches/ota_ac_tb.spice
+
+.PHONY: benches
+benches: $(BENCHES)
+
+# xschem keeps a folder under HOME and fails when HOME is unset or missing, so it is given its own in build/.
+# A missing symbol leaves only a comment in the netlist and exit status 0, so the rule looks for that comment.
+build/benches/%.spice: xschem/%.sch xschem/ota.sym xschem/xschemrc
+	@mkdir -p $(@D) build/xschem
+	HOME=$(abspath build/xschem) xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $<
+	@! grep 'IS MISSING' $@
+
 # gm/ID tables of both devices at the six corners, written together by one run
 $(TABLES) &: gmc_filter/gmid.py signoff/gmc_filter.limits.toml | kit
 	$(PYTHON) -m gmc_filter.gmid --out build/gmid
