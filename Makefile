@@ -26,7 +26,7 @@ TABLES := build/gmid/nmos.csv build/gmid/pmos.csv
 .PHONY: all layouts netlists tables corners kit test unit check-layout sizing signoff clean
 .DELETE_ON_ERROR:
 
-all: layouts netlists tables corners
+all: layouts netlists tables corners benches
 
 layouts: $(GDS)
 netlists: $(SPICE)
