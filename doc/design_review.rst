@@ -89,8 +89,14 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
      - ``tests/test_synthesis.py`` covers the model cases: 184 fF on each
        node side at a fixed Gm moves the edge from 30.00 to 24.28 kHz, a
        model without it misses that case by more than 2 %, and an output
-       conductance moves the tuned Gm. The cross-check at tt on the
-       extracted netlist is not built yet.
+       conductance moves the tuned Gm. The sizing moves the Gm target from
+       the MIM alone to the MIM plus the OTA's own loads (115.6 to
+       124.8 nA/V at tt on 21 um cells, ``doc/ota.rst``). The ota_ac bench
+       measures the same capacitances and conductances, and
+       ``tests/test_ota_benches.py`` compares its node loss with the
+       sizing's at six corners and its DC gain and unity-gain frequency
+       with the integrator bench. The cross-check at tt on the extracted
+       netlist is not built yet.
    * - DR-6
      - Five OTAs add 2.29 times the noise of one, the kit's attenuation is
        6.3 to 6.8 rather than 5.4, and one input path alone gives

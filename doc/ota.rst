@@ -352,3 +352,125 @@ with these loads still predicts 30.6 dB at 100 kHz at ff_hot, against the
 
 The bias cell must deliver vcasn and vcasp as in the table, which track
 the corner by 0.18 and 0.22 V. The study sets them with ideal sources.
+
+Benches
+-------
+
+The OTA's own benches are xschem testbench schematics
+(``xschem/ota_gm_vd_tb.sch``, ``ota_integrator_tb.sch`` and
+``ota_ac_tb.sch``) around the symbol ``xschem/ota.sym``, netlisted by
+``make benches`` into ``build/benches``. The control script of each sits in
+a code block of its schematic. ``benches/ota_bench.py`` runs a deck at one
+corner: it puts the shared tuning script ``benches/ota_tune.ctl`` in place
+of the deck's ``* tune`` line and takes the corner's Gm target and bench
+biases from ``build/sizing/ota_corners.csv``, which ``make`` writes with
+``python3 -m gmc_filter.sizing table``. The tuning bisects the tail current
+in 18 steps until Gm, with the outputs held at vcm, meets the target. Until
+the bias cell exists the tail current, the follower bias and the cascode
+gates come from ideal sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - What it does
+     - Figures
+   * - gm_vd
+     - DC sweep of vd1 from -400 to 400 mV with the outputs held at vcm
+     - ``gm_at_zero``, ``gm_linearity_pct`` (the fall of Gm at +200 and at
+       -200 mV, both judged), ``third_order_a_per_v3``
+   * - integrator
+     - AC of vd1 with each output free on C3 (two 21 um cap_cmim cells)
+     - ``integrator_dc_gain_db``, ``unity_gain_hz``,
+       ``integrator_phase_error_deg``
+   * - ota_ac
+     - admittances of the inputs and outputs with the outputs held, then
+       the common-mode loop on C3, read from vcm to the output common mode
+       as T = H / (1 - H)
+     - conductance and capacitance of in1p, in2p, in2n, outp and outn,
+       ``node_loss_ratio``, ``cm_unity_hz``, ``cm_phase_margin_deg``
+
+The figures below come from ``signoff run signoff/gmc_filter.toml`` on the
+OTA's schematic (``build/signoff/gmc_filter/spec/values.csv`` and the run
+logs). The linearity is the worse of the two signs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gm (nA/V)
+     - Gm fall at 200 mV (%)
+     - DC gain (dB)
+     - Unity gain (kHz)
+     - Phase error (deg)
+     - CM phase margin (deg)
+     - Node loss (%)
+     - gout, gin (nS)
+     - cout, cin (fF)
+   * - tt
+     - 124.8
+     - 3.82
+     - 39.4
+     - 29.18
+     - 0.18
+     - 66.2
+     - 2.73
+     - 2.68, 0.37
+     - 32.2, 23.0
+   * - ss_hot
+     - 140.5
+     - 1.42
+     - 31.3
+     - 29.86
+     - 1.02
+     - 66.2
+     - 5.70
+     - 7.68, 0.17
+     - 34.6, 21.6
+   * - ff_cold
+     - 113.2
+     - 7.99
+     - 42.6
+     - 29.35
+     - 0.05
+     - 63.0
+     - 2.90
+     - 1.69, 0.80
+     - 31.2, 24.5
+   * - ss_cold
+     - 135.8
+     - 4.78
+     - 41.0
+     - 28.92
+     - 0.15
+     - 67.9
+     - 1.87
+     - 2.43, 0.06
+     - 33.2, 22.6
+   * - ff_hot
+     - 121.3
+     - 1.96
+     - 30.6
+     - 31.37
+     - 1.11
+     - 61.8
+     - 9.78
+     - 7.19, 2.34
+     - 33.0, 23.5
+   * - sf_cold
+     - 123.9
+     - 5.69
+     - 41.9
+     - 28.98
+     - 0.10
+     - 66.2
+     - 1.80
+     - 2.00, 0.12
+     - 32.4, 23.1
+
+The integrator's DC gain misses the 40 dB stretch row at the three warm
+corners and reaches 30.6 dB at ff_hot, as the plan's probes foresaw at
+1.08 V and 125 C. Its differential DC gain is 2 Gm / gout in our per-side
+convention, and its unity-gain frequency 2 Gm / (2 pi C), with C the
+capacitance on each side. The common-mode loop has 61.8 degrees of margin
+or more.
