@@ -351,7 +351,41 @@ with these loads still predicts 30.6 dB at 100 kHz at ff_hot, against the
 25 dB row.
 
 The bias cell must deliver vcasn and vcasp as in the table, which track
-the corner by 0.18 and 0.22 V. The study sets them with ideal sources.
+the corner by 0.18 and 0.22 V. The study sets them with ideal sources,
+centred at each corner. The corner table also gives how far each gate may
+stray from its centred value before a device drops below 50 mV
+(``vcasn_window`` and ``vcasp_window`` in ``build/sizing/ota_corners.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcasn window (mV)
+     - vcasp window (mV)
+   * - tt
+     - 49
+     - 96
+   * - ss_hot
+     - 12.8
+     - 1.0
+   * - ff_cold
+     - 80
+     - 179
+   * - ss_cold
+     - 87
+     - 59
+   * - ff_hot
+     - 6.5
+     - 2.1
+   * - sf_cold
+     - 107
+     - 59
+
+Note that at ss_hot and ff_hot the PMOS half of the stack holds its 50 mV
+only within 1 to 2 mV of the centred vcasp. A bias cell that tracks the
+corner by a replica of the stack can meet the centre, but not to that
+accuracy once its own mismatch is counted, so the stack rule at the hot
+corners is the first thing the bias cell will test.
 
 Benches
 -------

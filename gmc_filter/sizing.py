@@ -461,6 +461,11 @@ def size_corner(chosen, corner, folder):
     model = figures_of_ladder(node_model(chosen, corner, figures, second))
     figures.update(model)
     figures["loss"] = (figures["gout"] + 2 * figures["gin"]) / second
+    # how far each cascode gate may stray from its centred value before a device drops below the margin
+    rooms = {key[7:]: value for key, value in figures.items() if key.startswith("margin_")}
+    figures["vcasn_window"] = min(rooms["pair"], rooms["cascode_n"]) - MARGIN_V
+    if chosen.telescopic:
+        figures["vcasp_window"] = min(rooms["cascode_p"], rooms["load_main"], rooms["load_trim"]) - MARGIN_V
     figures["copy_error"] = figures["main_a"] / figures["tail_unit_a"] - 1
     return figures
 
@@ -532,7 +537,8 @@ def report(chosen, table):
     return "\n".join(lines)
 
 
-TABLE_COLUMNS = ("gm_mim_only", "gm_target", "tuned_tail", "vcasn", "vcasp", "gout", "gin", "cout", "cin", "loss", "cm")
+TABLE_COLUMNS = ("gm_mim_only", "gm_target", "tuned_tail", "vcasn", "vcasp", "vcasn_window", "vcasp_window",
+                 "gout", "gin", "cout", "cin", "loss", "cm")
 
 
 def corner_table(table):
