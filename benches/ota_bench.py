@@ -19,6 +19,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TUNE = os.path.join(ROOT, "benches", "ota_tune.ctl")
 TABLE = os.path.join(ROOT, "build", "sizing", "ota_corners.csv")
 MARKER = "* tune"
+# the tuning stops after a fixed number of steps, so a Gm it cannot reach is caught here
+TUNE_TOLERANCE = 0.01
 
 
 class BenchError(Exception):
@@ -87,6 +89,12 @@ def main(argv=None):
         return 1
     if not figures:
         print(f"error: {args.deck} printed no figure", file=sys.stderr)
+        return 1
+    tuned = [value for name, value in figures if name == "tuned_gm"]
+    target = sizing.read_table(args.table)[args.corner]["gm_target"]
+    if len(tuned) != 1 or abs(tuned[0] / target - 1) > TUNE_TOLERANCE:
+        found = f"{tuned[0]:.4g} A/V" if len(tuned) == 1 else "no single tuned Gm"
+        print(f"error: the tuning reached {found} against a target of {target:.4g} A/V", file=sys.stderr)
         return 1
     for name, value in figures:
         print(f"{name} = {value:.6g}")

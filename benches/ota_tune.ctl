@@ -25,3 +25,14 @@ let tail = sqrt($low * $high)
 set tail = "$&tail"
 alter @itail[dc] = tail
 alter @vi1p[dc] = 0
+
+* the Gm at the tail found, which benches/ota_bench.py checks against the target
+alter @vi1p[dc] = 0.001
+op
+let plus = i(vop)
+set plus = "$&plus"
+alter @vi1p[dc] = -0.001
+op
+let tuned_gm = ($plus - i(vop)) / 0.004
+print tuned_gm
+alter @vi1p[dc] = 0

@@ -201,8 +201,6 @@ def test_synthetic_gm_linearity_names_each_end(synthetic):
     assert figures["gm_linearity_pct"] == pytest.approx([plus, minus], rel=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="third_order_a_per_v3 reads gm at vd = +0.1 V only, so an even-order term "
-                   "adds 2 a2 / 0.3 to it; the mean of gm at +0.1 and -0.1 V would cancel it")
 def test_synthetic_third_order_ignores_even_order(synthetic):
     third = single(synthetic["runs"]["gm_vd", "even"], "third_order_a_per_v3")
     assert third == pytest.approx(CUBIC, rel=0.02)
@@ -334,8 +332,6 @@ def test_runner_fails_on_missing_deck(tmp_path):
     assert f"missing deck {deck}" in result.stderr, result.stderr
 
 
-@pytest.mark.xfail(strict=True, reason="the shared tuning ends at 5 uA without a word when Gm cannot reach gm_target, "
-                   "so the integrator prints its figures at half the target Gm and the runner exits 0")
 def test_runner_fails_when_tuning_misses_target(decks, tmp_path):
     # Gm of 0.01/V times the tail current is half the synthetic target at 5 uA
     netlist = synthetic_netlist(tmp_path, "weak", gm_per_amp=0.01)

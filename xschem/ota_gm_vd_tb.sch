@@ -108,6 +108,7 @@ meas dc gm_zero find gm at=0
 meas dc gm_plus find gm at=0.1
 meas dc gm_minus find gm at=-0.1
 meas dc gm_half find gm at=0.05
+meas dc gm_half_minus find gm at=-0.05
 * the fall at both ends of 200 mV, so that neither sign is dropped
 let gm_linearity_pct = (1 - gm_plus / gm_zero) * 100
 print gm_linearity_pct
@@ -115,7 +116,7 @@ let gm_linearity_pct = (1 - gm_minus / gm_zero) * 100
 print gm_linearity_pct
 let gm_at_zero = gm_zero
 print gm_at_zero
-* i = a1 vd + a3 vd^3 gives gm = a1 + 3 a3 vd^2, read at vd = 0.1 V
-let third_order_a_per_v3 = (gm_half - gm_zero) / (3 * 0.1 * 0.1)
+* i = a1 vd + a3 vd^3 gives gm = a1 + 3 a3 vd^2; both signs of vd = 0.1 V cancel an even term
+let third_order_a_per_v3 = ((gm_half + gm_half_minus) / 2 - gm_zero) / (3 * 0.1 * 0.1)
 print third_order_a_per_v3
 .endc"}
