@@ -40,7 +40,7 @@ build/gds/%.gds: $(LIBRARY) | kit
 # the chosen OTA's bias and Gm target at each corner, which the OTA benches read
 CORNER_TABLE := build/sizing/ota_corners.csv
 corners: $(CORNER_TABLE)
-$(CORNER_TABLE): gmc_filter/sizing.py gmc_filter/synthesis.py gmc_filter/templates/ota.spice.j2 signoff/gmc_filter.limits.toml | kit
+$(CORNER_TABLE): gmc_filter/sizing.py gmc_filter/synthesis.py gmc_filter/templates/ota.spice.j2 benches/ota_tune.ctl signoff/gmc_filter.limits.toml | kit
 	$(PYTHON) -m gmc_filter.sizing table --workers $(or $(WORKERS),2) --out $@
 
 # the OTA's netlist is rendered from its template at the chosen sizes

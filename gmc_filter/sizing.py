@@ -37,10 +37,8 @@ THD_AMPLITUDE_V = 0.2
 FOLLOWER_CURRENT_A = 200e-9
 
 # fixed step counts, so that a search ends the same way on any machine
-TUNE_STEPS = 18
 BIAS_STEPS = 3
 ROUNDS = 2
-TAIL_RANGE_A = (20e-9, 5e-6)
 
 
 class SizingError(Exception):
@@ -165,6 +163,7 @@ DECK = """OTA sizing at {name}
 .temp {temp}
 .option tnom=27 gmin=1e-15
 .include ota.spice
+.csparam gm_target={gm_target}
 
 vdd vdd 0 {vdd}
 vbias vbias 0 {vdd}
@@ -299,32 +298,15 @@ alter @vcasn[dc] = $vcasn_now
 
 """
 
-TUNE_BLOCK = """* Gm with the outputs held, from 2 mV each way of vd1
-set low = {tail_low}
-set high = {tail_high}
-repeat {tune_steps}
-  let tail = sqrt($low * $high)
-  alter @itail[dc] = tail
-  alter @vi1p[dc] = 0.001
-  op
-  let plus = i(vop)
-  set plus = "$&plus"
-  alter @vi1p[dc] = -0.001
-  op
-  let gm = ($plus - i(vop)) / 0.004
-  let tail = sqrt($low * $high)
-  if gm > {gm_target}
-    set high = "$&tail"
-  else
-    set low = "$&tail"
-  end
-end
-let tail = sqrt($low * $high)
-set tail = "$&tail"
-alter @itail[dc] = tail
-alter @vi1p[dc] = 0
+# the same bisection as the OTA benches run, so that the sizing and the benches tune alike
+TUNE_SCRIPT = os.path.join(ROOT, "benches", "ota_tune.ctl")
 
-"""
+
+def tune_block():
+    if not os.path.isfile(TUNE_SCRIPT):
+        raise SizingError(f"missing tuning script {TUNE_SCRIPT}")
+    with open(TUNE_SCRIPT) as handle:
+        return handle.read() + "\n"
 
 
 def corner_deck(chosen, corner, gm_target):
@@ -357,11 +339,10 @@ def corner_deck(chosen, corner, gm_target):
     else:
         vcasp = 0
         vcasp_source = vcasp_alter = vcasp_step = vcasp_print = vcasp_port = ""
-    blocks = dict(vcasp_alter=vcasp_alter, vcasp_step=vcasp_step, bias_steps=BIAS_STEPS, tune_steps=TUNE_STEPS,
-                  pair=instance("MPA2", sizes["pair"]), cascode_n=instance("MCNP", sizes["cascode_n"]),
-                  tail_low=TAIL_RANGE_A[0], tail_high=TAIL_RANGE_A[1], gm_target=gm_target)
+    blocks = dict(vcasp_alter=vcasp_alter, vcasp_step=vcasp_step, bias_steps=BIAS_STEPS,
+                  pair=instance("MPA2", sizes["pair"]), cascode_n=instance("MCNP", sizes["cascode_n"]))
     # the biases move Gm and Gm moves the biases, so each is set twice in turn
-    rounds = "".join(BIAS_BLOCK.format(**blocks) + TUNE_BLOCK.format(**blocks) for _ in range(ROUNDS))
+    rounds = "".join(BIAS_BLOCK.format(**blocks) + tune_block() for _ in range(ROUNDS))
     rounds += BIAS_BLOCK.format(**blocks)
     return DECK.format(
         rounds=rounds, name=corner["name"], library=LIBRARIES[corner["process"]], temp=corner["temp"], vdd=vdd, vcm=VCM,
@@ -369,7 +350,7 @@ def corner_deck(chosen, corner, gm_target):
         follower_w=sizes["follower"]["w"], follower_l=sizes["follower"]["l"] * sizes["follower"]["series"],
         vcasn=0.55, vcasp=vcasp, vcasp_source=vcasp_source, vcasp_alter=vcasp_alter, vcasp_step=vcasp_step,
         vcasp_print=vcasp_print, vcasp_port=vcasp_port, gm_target=gm_target,
-        tail_low=TAIL_RANGE_A[0], tail_high=TAIL_RANGE_A[1], tune_steps=TUNE_STEPS, bias_steps=BIAS_STEPS,
+        bias_steps=BIAS_STEPS,
         pair=instance("MPA2", sizes["pair"]), cascode_n=instance("MCNP", sizes["cascode_n"]),
         load_main=instance("MLP", sizes["load_main"]), load_trim=instance("MKP", sizes["load_trim"]),
         tail=instance("MTA", sizes["tail"]), margin_lines="\n".join(margins), margin_names=" ".join(names),
