@@ -13,30 +13,11 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
+from checks.cap_centroids import CheckError, read  # noqa: E402,F401
 from sg13g2_primitives import kit  # noqa: E402
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
-
-
-class CheckError(Exception):
-    pass
-
-
-def read(path):
-    if not os.path.isfile(path):
-        raise CheckError(f"{path}: no such file")
-    if os.path.getsize(path) == 0:
-        raise CheckError(f"{path}: the file is empty")
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not a readable layout ({str(error).splitlines()[0]})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: not a readable layout (expected one top cell, found {len(tops)})")
-    return layout, tops[0]
 
 
 class Trace:

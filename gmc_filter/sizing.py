@@ -570,18 +570,8 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.path.join("build", "sizing"))
     args = parser.parse_args(argv)
     try:
-        if args.command == "render":
-            text = render()
-            if args.out:
-                os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
-                with open(args.out, "w") as handle:
-                    handle.write(text)
-            else:
-                sys.stdout.write(text)
-            return 0
-        if args.command == "table":
-            table = size_all(CHOSEN, args.workers, args.folder)
-            text = corner_table(table)
+        if args.command in ("render", "table"):
+            text = render() if args.command == "render" else corner_table(size_all(CHOSEN, args.workers, args.folder))
             if args.out:
                 os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
                 with open(args.out, "w") as handle:

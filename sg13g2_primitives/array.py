@@ -59,6 +59,17 @@ def fingers(rows, nets, series):
     return result
 
 
+def chain_lines(prefix, device, nets, body, kind, w, l, fingers, series):
+    """Reference-schematic lines of one device: parallel chains of `series` fingers, inner nodes DEVICE_1 and on."""
+    lines = []
+    for chain in range(fingers // series):
+        for segment in range(series):
+            source = nets["s"] if segment == 0 else f"{device}_{segment}"
+            drain = nets["d"] if segment == series - 1 else f"{device}_{segment + 1}"
+            lines.append(mos.spice_line(f"{prefix}{chain + 1}_{segment + 1}", drain, nets["g"], source, body, kind, w, l))
+    return lines
+
+
 def draw(layout, name, kind, rows, ports):
     """The cell `name`: `rows` (bottom first) in a ring of the kind's body net, pins on `ports`."""
     ring_kind, body = RING[kind]

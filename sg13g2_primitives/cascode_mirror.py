@@ -59,11 +59,7 @@ def schematic(w, l, fingers, series, cascode_w, cascode_l, cascode_fingers, patt
              f"{cascode_fingers} fingers {cascode_w:g}/{cascode_l:g} um, {pattern}, ring on {net}\n",
              f".subckt cascode_mirror {' '.join(PORTS)}\n"]
     for device, nets in MIRROR.items():
-        for chain in range(fingers // series):
-            for segment in range(series):
-                source = nets["s"] if segment == 0 else f"{device}_{segment}"
-                drain = nets["d"] if segment == series - 1 else f"{device}_{segment + 1}"
-                lines.append(mos.spice_line(f"X{device}_{chain + 1}_{segment + 1}", drain, nets["g"], source, net, "nmos", w, l))
+        lines += array.chain_lines(f"X{device}_", device, nets, net, "nmos", w, l, fingers, series)
     for device, nets in CASCODE.items():
         for finger in range(cascode_fingers):
             lines.append(mos.spice_line(f"X{device}_{finger + 1}", nets["d"], nets["g"], nets["s"], net, "nmos", cascode_w, cascode_l))

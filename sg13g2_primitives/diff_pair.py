@@ -52,10 +52,6 @@ def schematic(kind, w, l, fingers, series, pattern, net):
     lines = [f"* {name}: two {kind.upper()} of {fingers} fingers {w:g}/{l:g} um, {series} in series, {pattern}, ring on {net}\n",
              f".subckt {name} {' '.join(ports(net))}\n"]
     for device, nets in NETS.items():
-        for chain in range(fingers // series):
-            for segment in range(series):
-                source = nets["s"] if segment == 0 else f"{device}_{segment}"
-                drain = nets["d"] if segment == series - 1 else f"{device}_{segment + 1}"
-                lines.append(mos.spice_line(f"XM{device}{chain + 1}_{segment + 1}", drain, nets["g"], source, net, kind, w, l))
+        lines += array.chain_lines(f"XM{device}", device, nets, net, kind, w, l, fingers, series)
     lines.append(".ends\n")
     return "".join(lines)
