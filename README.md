@@ -16,8 +16,14 @@ On a fresh machine of this project's kind:
 
 ```
 make         # every layout, netlist and view, from source, into build/
-make test    # unit tests, then signoff on both configurations
+make test    # unit tests, the layout rule check, then signoff on both configurations
 ```
+
+`make` also writes the gm/ID tables, the OTA's netlist from its template,
+the OTA's bias and Gm target at each corner, and the testbench netlists.
+`make sizing` runs the OTA sizing study and the sizing rules at the six
+corners (about ten minutes on four cores). It is not part of `make test`,
+because one of its rules is still open in `signoff/pending`.
 
 `.ci/run` installs the Python packages in `requirements.txt`, checks the
 tools and the kit, and calls `make test`. It ends by printing
@@ -29,9 +35,10 @@ tools and the kit, and calls `make test`. It ends by printing
 |---|---|
 | KLayout with the kit's SG13_dev PCells | drawing (`klayout -zz -r`) |
 | ngspice with the kit's PSP models | benches |
+| xschem | testbench schematics, netlisted in batch mode |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | `signoff` | the project's sign-off |
-| Python 3.11 with klayout, numpy, scipy, jinja2, pytest | generators, checks and tests |
+| Python 3.11 with klayout, numpy, scipy, jinja2, pytest | generators, sizing, checks and tests |
 
 `signoff run signoff/NAME.toml` judges what `make` built. Only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
