@@ -168,8 +168,8 @@ Router
 
 ``route.py`` draws straight and L-shaped wires, via stacks and rails on
 Metal1 to Metal4, with the via cuts and landings drawn as our own shapes.
-It keeps the shapes of every net on each metal, and terminals that someone
-else drew (a device's strips, a ring) are claimed for their nets first. A
+It keeps the shapes of every net on each metal, and shapes that are already
+in the cell (a device's strips, a ring) are claimed for their nets first. A
 shape that would touch or overlap another net on the same metal is refused
 before it is drawn. Spacing is left to DRC. A metal outside Metal1 to Metal4
 is refused by name.

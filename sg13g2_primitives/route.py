@@ -43,7 +43,7 @@ class Router:
     # nets
 
     def claim(self, net, metal, box):
-        """Record a shape drawn by someone else (micrometres) as part of `net`."""
+        """Record a shape that is already in the cell (micrometres) as part of `net`."""
         kit.net_name("net", net)
         self._check(net, metal, box)
         self.nets[metal].setdefault(net, db.Region()).insert(box.to_itype(self.layout.dbu))
