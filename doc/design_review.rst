@@ -32,7 +32,7 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
        Monte Carlo rows share the 30 samples of the response bench. Six
        corners run in CI, the other crossings once outside it.
      - Not built yet. Each bench is to be timed on 2 cores and the table
-       kept in ``doc/ci_time.rst``.
+       kept in a note on CI time.
    * - DR-2
      - The attenuator fault (M2 at half width) raises the retuned third
        harmonic of X1 only 3.5 to 5.4 times, so the filter may still read
@@ -54,10 +54,11 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
      - The ripple entry stays as named and becomes a listed miss if it
        survives. A second entry holds the same patch against
        ``attenuation_100k_db``. The edge and ripple definitions stay.
-     - ``tests/test_synthesis.py`` models the shorted ladder with Gm
-       retuned and finds 0.50 dB of ripple and 9.8 dB of attenuation at
-       100 kHz (``python3 -m gmc_filter.synthesis``). The faults check on
-       both entries is not built yet.
+     - With Gm retuned, the shorted ladder reads 0.50 dB of ripple and
+       9.8 dB of attenuation at 100 kHz (``python3 -m gmc_filter.synthesis``).
+       ``tests/test_synthesis.py`` asserts a ripple within 0.02 dB of
+       0.50 dB and an attenuation below 25 dB. The faults check on both
+       entries is not built yet.
    * - DR-4
      - At ss_hot with MIM wcs the pair gate sits near 0.65 V and needs
        about 0.59 V of gate-source voltage, so the tail gets 0.1 V or less
@@ -71,8 +72,11 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
        and fails below 50 mV above saturation.
      - ``python3 -m gmc_filter.sizing check`` takes the OTA's operating
        point at the tuned tail current at every CI corner and fails below
-       50 mV above vdss. The chosen design holds 51 mV or more, with the
-       tail at 104 mV or more (``doc/ota.rst``). ``tests/test_sizing.py``
+       50 mV above vdss. In the sizing study of the OTA note (section
+       Sizing) the chosen design keeps every watched device above 50 mV
+       (51 mV at the least, the PMOS cascode at ss_hot), with the tail at
+       69 mV or more (``margin_tail`` in the study's ss_hot log).
+       ``tests/test_sizing.py``
        tests the rule at 49 and 51 mV. ``diff_pair`` is drawn and signed
        off near the pair of the fix. The response bench is not built yet.
    * - DR-5
@@ -86,17 +90,22 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
        conductance at the tuned bias, and sizing and the cross-check add
        them to every node. Gm centres near 7.4e-8 A/V. The 2 % and 0.5 dB
        limits stay.
-     - ``tests/test_synthesis.py`` covers the model cases: 184 fF on each
-       node side at a fixed Gm moves the edge from 30.00 to 24.28 kHz, a
-       model without it misses that case by more than 2 %, and an output
-       conductance moves the tuned Gm. The sizing moves the Gm target from
-       the MIM alone to the MIM plus the OTA's own loads (115.6 to
-       124.8 nA/V at tt on 21 um cells, ``doc/ota.rst``). The ota_ac bench
-       measures the same capacitances and conductances, and
+     - At a fixed Gm, 184 fF on each node side moves the edge from 30.00
+       to 24.28 kHz (``python3 -m gmc_filter.synthesis``).
+       ``tests/test_synthesis.py`` asserts that this case lowers the edge
+       by 15 to 25 %, that a model without the device capacitance misses
+       it by more than 2 %, and that 5 nS of output conductance moves the
+       tuned Gm by more than 2 %. The sizing moves the Gm target from the
+       MIM alone to the MIM plus the OTA's own loads (115.6 to 124.8 nA/V
+       at tt on 21 um cells, in the OTA note, section Chosen design). The
+       ota_ac bench measures the same capacitances and conductances.
        ``tests/test_ota_benches.py`` compares its node loss with the
-       sizing's at six corners and its DC gain and unity-gain frequency
-       with the integrator bench. The cross-check at tt on the extracted
-       netlist is not built yet.
+       sizing's at six corners (within 20 %), and at tt compares the
+       integrator bench's DC gain with 2 Gm / gout (within 1 dB) and its
+       unity-gain frequency with 2 Gm / (2 pi C) (within 10 %), taking Gm
+       from the gm_vd bench and gout and the output capacitance from
+       ota_ac. The cross-check at tt on the extracted netlist is not built
+       yet.
    * - DR-6
      - Five OTAs add 2.29 times the noise of one, the kit's attenuation is
        6.3 to 6.8 rather than 5.4, and one input path alone gives
@@ -149,7 +158,8 @@ Second review of the plan
 
 The second review read the plan and the specification and simulated
 nothing. We ran the shortest case that shows each fault. The changes that
-follow from it are in ``doc/gmc_filter.rst``.
+follow from it are in the note gm-C filter: output stage, load and
+start-up.
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +201,8 @@ Review of the output buffer and start-up changes
 Before the changes of the second review were written into the plan, a
 fresh review saw only the requirements, the plan and the two changes. It
 ran the kit's models on single followers and small buffers and a
-behavioural ladder, and found the faults below. The fixes are in
-``doc/gmc_filter.rst``.
+behavioural ladder, and found the faults below. The fixes are in the note
+gm-C filter: output stage, load and start-up.
 
 .. list-table::
    :header-rows: 1
@@ -285,7 +295,9 @@ changed plan and our notes. Its cases were worked out analytically and
 with short runs of the kit's models on the attenuator into the pair, the
 5-transistor buffer, a two-pair CMFB and the tuning device, and it found
 the four faults below. No limit was eased, and the start-up window was
-tightened.
+tightened. Apart from the 5-transistor buffer, whose deck is kept as
+``benches/studies/second_review/buffer_cm_error.py``, those runs are not
+kept, so most figures of the failing cases below cannot be rerun.
 
 .. list-table::
    :header-rows: 1
@@ -309,8 +321,11 @@ tightened.
      - The PMOS loads carry a copy of the tail current from the tuning
        mirror, and the CMFB trims only the residue. The stack table
        prints the output common mode of every OTA at the tuned vtune.
-     - Not built yet (the stack table at six corners, the common-mode
-       error on the buffer bench, and ``startup_ms`` at six corners).
+     - The sizing prints the output common mode with the outputs free at
+       six corners and fails beyond 10 mV. The chosen design is -5.3 to
+       +6.5 mV off (the OTA note, section Chosen design). The common-mode
+       error on the buffer bench and ``startup_ms`` at six corners are not
+       built yet.
    * - R2-2
      - The closed-loop gain of the 5-transistor buffer (-0.39 dB at tt,
        -0.59 dB at ss_hot) is in neither the scipy model nor the Verilog-A
@@ -351,7 +366,10 @@ Feasibility probes of the OTA
 Three short probes ran a single OTA of the plan with the kit's models at
 the six CI corners, to test the plan before the OTA is built. The CMFB and
 the cascode biases were ideal, so the margins they show are best case.
-Their findings changed the plan as below, and no limit was eased.
+Their findings changed the plan as below, and no limit was eased. The
+probe decks are not kept, so the figures of the failing cases cannot be
+rerun. The sizing study of the OTA note gives the figures of the chosen
+design instead.
 
 .. list-table::
    :header-rows: 1
@@ -393,8 +411,9 @@ Their findings changed the plan as below, and no limit was eased.
        corner. The chosen design has 9.8 % at ff_hot (30.6 dB in the
        model) and at most 5.7 % elsewhere, so the rule is open under
        ``design:sizing``. ``tests/test_sizing.py`` compares the loss at tt
-       with an AC run of the rendered OTA. The ota_ac and response benches
-       are not built yet.
+       with an AC run of the rendered OTA. The ota_ac bench reads 9.78 %
+       at ff_hot (``signoff run signoff/gmc_filter.toml``). The response
+       bench is not built yet.
    * - P-3
      - The PSP cards model gate tunnelling. An attenuator gate pair
        (0.2/10 and 0.4/10 um) shows 5.3 nS at ff and 125 C (about 0.9 nS
@@ -408,8 +427,9 @@ Their findings changed the plan as below, and no limit was eased.
        noise (DR-6). The ota_ac bench measures the input conductance.
      - The sizing measures the DC gate conductance of one channel at every
        corner (2.3 nS at ff_hot with 0.15/5 and 0.3/5 um attenuators) and
-       raised the unit cell to 21 um. ota_ac and the response bench at
-       ff_hot are not built yet.
+       raised the unit cell to 21 um. The ota_ac bench reads 2.34 nS on
+       in1p at ff_hot (``signoff run signoff/gmc_filter.toml``). The
+       response bench at ff_hot is not built yet.
    * - P-4
      - With M1 at 0.4/10 um an attenuator channel draws 1.6 to 2.0 uA at
        ff_cold, so five OTAs take 44 uA, and with the buffers added the
@@ -445,8 +465,9 @@ Their findings changed the plan as below, and no limit was eased.
        sweeps the unit cell (15 to 21 um at least), the attenuator gate
        area and the cascode lengths, and the layout plans for an array
        about twice today's area, over the OTAs if needed.
-     - The sizing study in ``doc/ota.rst`` swept the unit cell (15, 18, 21
-       and 23 um), the attenuator (0.15/4, 0.15/5, 0.15/8 um), the pair,
-       the cascodes and the loads at six corners. The loss at ff_hot falls
+     - The sizing study of the OTA note (section Sizing) swept the unit
+       cell (15, 18, 21 and 23 um), the attenuator (0.15/4, 0.15/5,
+       0.15/8 um), the pair, the cascodes and the loads at six corners.
+       The loss at ff_hot falls
        from 14.9 % at 15 um to 8.7 % at 23 um, where the tail runs out of
        room at ss_hot. The response bench at ff_hot is not built yet.

@@ -36,8 +36,9 @@ thesis's normalised values.
      - 1.4539 (1.057 pF over 0.727 pF)
      - +0.11 %
 
-The plan quotes 1.4556, which is the ratio of the rounded g values. The
-doubly terminated ladder has a DC gain of 0.5 (-6 dB).
+The plan quotes 1.4556 for the exact ratio, which the command gives as
+1.4555 (1.45554). The difference moves none of the split errors below at
+two decimals. The doubly terminated ladder has a DC gain of 0.5 (-6 dB).
 
 Capacitor array
 ---------------
@@ -57,13 +58,13 @@ share the rest. Only three splits do that.
    * - 1
      - 6
      - 0.167
-     - -88.5 %
-     - -88.6 %
+     - -88.54 %
+     - -88.55 %
    * - 2
      - 4
      - 0.500
-     - -65.6 %
-     - -65.7 %
+     - -65.61 %
+     - -65.65 %
    * - 3
      - 2
      - 1.500
@@ -185,8 +186,10 @@ monotonic, so its ripple reads exactly the nominal 0.5 dB and only the
 attenuation row can catch it (DR-3).
 
 The plan's node loss table is reproduced by this model with twice its
-conductance on each side. For example 4 nS a side gives 73.93 nA/V and
-31.6 dB, which is the plan's row for 2 nS. The plan's loss g is therefore
-the term of the differential node equation ``(C/2) dvd/dt = i - g vd``. A
-conductance measured on one output must be halved before it is set against
-that budget, or compared with the per-side rows above.
+conductance on each side, to within 0.2 nA/V and 0.05 dB for the plan's
+rows of 0, 2 and 5 nS. For example 4 nS a side gives 73.93 nA/V and
+31.6 dB, against the plan's 74.0 nA/V and 31.6 dB for 2 nS. The plan's
+loss g is therefore the term of the differential node equation
+``(C/2) dvd/dt = i - g vd``. A conductance measured on one output must be
+halved before it is set against that budget, or compared with the per-side
+rows above.

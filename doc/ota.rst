@@ -13,8 +13,9 @@ Circuit
 
 Each of the four inputs has its own channel. An attenuator (M1 from vdd,
 M2 to vss, M2 at twice the width of M1 at the same length) takes the input
-down to about 0.15 of its swing, and a PMOS source follower in its own
-n-well, tied to its source, lifts the level for the NMOS pairs. The two
+down by a fixed ratio, whose value in this kit is given under DR-6 of the
+design review. A PMOS source follower in its own n-well, tied to its
+source, then lifts the level for the NMOS pairs. The two
 pairs are cross-connected, so that the current out of ``outp`` is
 ``Gm (vd1 - vd2)``, and each has a single-device tail. The output is a
 telescopic stack, NMOS cascodes under PMOS cascodes and PMOS loads, which
@@ -87,10 +88,10 @@ note), so the rule as it stands is stricter than the plan's 27 dB
 estimate. The attenuation that the model predicts from the measured loads
 is given beside it.
 
-The figures below come from one run of ``python3 -m gmc_filter.sizing study
---workers 7``. Least room is the smallest margin above vdss of any watched
-device, worst loss and common mode are over the six corners, and the
-supply is five OTAs without the bias and buffers.
+The figures below come from one run of ``PDK=ihp-sg13g2 python3 -m
+gmc_filter.sizing study --workers 4``. Least room is the smallest margin
+above vdss of any watched device, worst loss and common mode are over the
+six corners, and the supply is five OTAs without the bias and buffers.
 
 .. list-table::
    :header-rows: 1
@@ -121,7 +122,7 @@ supply is five OTAs without the bias and buffers.
      - 25.2 (ff_cold)
    * - wide_stack
      - 21
-     - 49 (load_trim, ss_hot)
+     - 49 (pair, ff_hot)
      - +7.3 (ff_hot)
      - 11.4 (ff_hot)
      - 0.95 (ff_cold)
@@ -226,11 +227,13 @@ supply is five OTAs without the bias and buffers.
 
 The baseline (the third probe's sizes) runs its tail into triode at ss_hot,
 and longer followers only move the squeeze to the cascodes. A wider stack
-comes within 1 mV of the room (49 mV), but its 1/10 um pair runs close to weak inversion at ff_cold,
-where the third harmonic of one OTA reaches 0.95 %. A 0.7/10 um pair with
-wide PMOS loads keeps every margin at 51 mV or more. Wider PMOS cascodes
-raise the output conductance at 125 C, and a small CMFB pair leaves the
-common mode 10 mV off at ff_hot. The 1/1 um CMFB pair takes it to 6.5 mV.
+misses the room by about 1 mV (49 mV on the pair at ff_hot), and its
+1/10 um pair runs close to weak inversion at ff_cold, where the third
+harmonic of one OTA reaches 0.95 %. On 21 um cells a 0.7/10 um pair with
+10/5 um PMOS loads keeps every margin above 50 mV (51 mV at the least),
+where 5/5 um loads leave 48 mV. Wider PMOS cascodes raise the output
+conductance at 125 C, and a small CMFB pair leaves the common mode 10 mV
+off at ff_hot. The 1/1 um CMFB pair takes it to 6.5 mV.
 Smaller cells lose to gate leakage (14.9 % at 15 um) and a 23 um cell runs
 out of tail room at ss_hot. The single NMOS cascode with a long load loses
 its common mode at ss_hot (-87 mV) and its loss goes to 14.7 %.
@@ -264,7 +267,9 @@ Chosen design
    * - unit capacitor
      - 21 um (array about 23000 um2)
 
-The same run gives, at the six corners:
+The same run gives the figures below at the six corners. The cascode
+gates are taken from its ngspice logs, and ``make corners`` writes the same
+values into ``build/sizing/ota_corners.csv``.
 
 .. list-table::
    :header-rows: 1
@@ -343,18 +348,20 @@ The same run gives, at the six corners:
 Every rule holds except the node loss at ff_hot, 9.8 % against 8 %. At
 ff_hot the output conductance of one side is 7.2 nS and each channel's
 gate conductance 2.3 nS, against 2.7 and 0.37 nS at tt. No candidate of
-the study meets 8 % there without breaking another rule. The nearest,
-a 0.15/4 um attenuator, reaches 9.1 % for 19 % more supply at ff_cold,
-which the 50 uA row cannot spare once the buffers are added. The rule
-stays open in ``signoff/pending`` under ``design:sizing``. The ladder model
-with these loads still predicts 30.6 dB at 100 kHz at ff_hot, against the
-25 dB row.
+the study meets 8 % there. The 23 um cell comes nearest with 8.7 %, but it
+leaves the tail only 41 mV at ss_hot. Of the candidates that keep every
+other rule, a 0.15/4 um attenuator comes nearest with 9.1 %, for 19 % more
+supply at ff_cold, which the 50 uA row cannot spare once the buffers are
+added. The rule stays open in ``signoff/pending`` under ``design:sizing``.
+The ladder model with these loads still predicts 30.6 dB at 100 kHz at
+ff_hot, against the 25 dB row.
 
 The bias cell must deliver vcasn and vcasp as in the table, which track
 the corner by 0.18 and 0.22 V. The study sets them with ideal sources,
 centred at each corner. The corner table also gives how far each gate may
 stray from its centred value before a device drops below 50 mV
-(``vcasn_window`` and ``vcasp_window`` in ``build/sizing/ota_corners.csv``).
+(``vcasn_window`` and ``vcasp_window`` in ``build/sizing/ota_corners.csv``,
+written by ``make corners``).
 
 .. list-table::
    :header-rows: 1

@@ -229,8 +229,8 @@ row and the cascodes M3 and M4 another, each ABBA with its own dummies.
 
 The signed-off instance carries 100 nA. M1 and M2 are 0.3/10 um fingers,
 two in series (W/L 0.3/20 um), because a short mirror device runs so deep
-in weak inversion at ff and 125 C (0.16 V of gate voltage at 1/10 um) that
-the input cascode falls into triode. M3 and M4 are two 2/2 um fingers each.
+in weak inversion at ff and 125 C that the input cascode falls into
+triode. M3 and M4 are two 2/2 um fingers each.
 
 .. list-table::
    :header-rows: 1
@@ -249,9 +249,10 @@ the input cascode falls into triode. M3 and M4 are two 2/2 um fingers each.
 Results of the pair and mirror
 ------------------------------
 
-The figures below come from ``make test``. Its ``signoff run
-signoff/primitives.toml`` runs the ``mirror`` and ``pair`` benches on the
-extracted cells and writes ``build/signoff/primitives/spec/table.md``.
+The figures below come from ``signoff run signoff/primitives.toml`` after
+``make all`` (``make test`` runs the same), which runs the ``mirror`` and
+``pair`` benches on the extracted cells and writes
+``build/signoff/primitives/spec/table.md``.
 
 .. list-table::
    :header-rows: 1
@@ -263,16 +264,16 @@ extracted cells and writes ``build/signoff/primitives/spec/table.md``.
    * - ``cascode_mirror.area_um2``
      - 1163.4 um2
    * - ``mirror_error_pct`` over the six corners and 0.3 to 0.9 V out
-     - -0.86 % (ss_hot, at 0.3 V) to +0.79 % (ff_hot)
+     - -0.86 % (ss_hot) to +0.79 % (ff_hot)
    * - ``pair_offset_mv``, 30 samples at tt, mean and 3 sigma
      - -4.22 to +4.65 mV (sigma 1.48 mV)
 
 The mirror bench holds vcas 30 mV above the mirror gate with an ideal
-source, so the mirror devices sit at 0.22 to 0.32 V of drain voltage over the
-corners. At ss_hot and 0.3 V out the output cascode is close to the edge of
-saturation, which sets the low end. The pair bench servoes g1 so that the
-operating point nulls the differential output across two equal 2 Mohm loads,
-with 200 nA in the tail and g2 at 0.55 V.
+source, because only a bias that tracks the gate keeps the mirror devices at
+a low drain voltage at every corner. It prints the largest and the smallest
+error of the sweep, and signoff judges both. The pair bench servoes g1 so
+that the operating point nulls the differential output across two equal
+2 Mohm loads, with 200 nA in the tail and g2 at 0.55 V.
 
 The Pelgrom estimate of the offset sigma is sqrt(2) times 3.9 mV um over
 the square root of 20 um2, which is 1.23 mV. The coefficient is the kit's
