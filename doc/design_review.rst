@@ -471,3 +471,69 @@ design instead.
        The loss at ff_hot falls
        from 14.9 % at 15 um to 8.7 % at 23 um, where the tail runs out of
        room at ss_hot. The response bench at ff_hot is not built yet.
+
+Review of the sized OTA
+-----------------------
+
+Once the OTA was sized, a fresh review saw the specification, the plan and
+the OTA as built (its note, template, netlist, corner table and benches),
+and ran the rendered OTA with the kit's models and its mismatch library.
+It found the two faults below. No limit or rule was changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - OR-1
+     - At tt with the kit's mismatch library and seeds 1 to 30, the
+       input-referred offset of one OTA (differential output current over
+       Gm, outputs held at vcm) has a sigma of 44.8 mV, from -103 to
+       +90 mV. Five OTAs at weight 0.5 then give about 50 mV of output
+       sigma, three times the plan's budget and far outside the 40 mV
+       stretch row. Besides the Pelgrom term, the kit varies W by about
+       4 nm, which is 2.7 % of a 0.15 um attenuator device. Widening the
+       attenuator at the same W/L (0.3/10 and 0.6/10 um) took the rms
+       offset of 15 seeds from 34.7 to 27.9 mV, so the attenuator is one
+       of three contributors with the pair and the followers.
+     - Costs time, and misses ``offset_mv`` (stretch)
+     - The offset budget in the sizing takes the width, length and
+       mobility terms of the mismatch library as well as the threshold.
+       The followers, pairs and attenuators are then sized for area within
+       the 50 uA row.
+     - Not built yet (the analytic sigma against 30 seeds of one OTA, and
+       the response bench's ``offset_mv``). The review's runs are not kept
+       in the project.
+   * - OR-2
+     - The sizing and the benches set vcasn and vcasp from ideal sources
+       centred at each corner, so the 50 mV rule leaves vcasp a window of
+       1.0 mV at ss_hot and 2.1 mV at ff_hot. With the tail held, moving
+       vcasp by 100 mV either way raises the output conductance only from
+       7.66 to 8.46 nS at ss_hot, while 60 mV less vcasn at ff_hot puts
+       the pair into triode (9.22 nS, 29.7 dB in the ladder model), 100 mV
+       less gives 15.5 nS (27.5 dB), and 150 mV less 29.0 nS. No bench
+       runs the OTA with gates that do not follow the tail current.
+     - Costs time. No binding row fails with the ideal biases, but the
+       rule as it stands fails any bias cell that can be built, and the
+       real hazard is vcasn undershoot at the hot corners.
+     - The 50 mV rule stays. The bias cell generates vcasn from a replica
+       of the pair and tail at the tuned current, centred high rather than
+       low, and vcasp from a replica of the PMOS half. The OTA benches also
+       run with the bias cell's gates once it exists.
+     - Not built yet (the bias cell, and the OTA benches at ss_hot and
+       ff_hot with its gates, with the node loss within 20 % of the ideal
+       case). The review's runs are not kept in the project.
+
+Held in the same review, from the same runs: a single operating point at
+every corner from nine start points (outputs, vload and vcmfb at either
+rail), the output common mode settling within 0.05 mV by 1 ms after a
+10 us supply ramp with the cascode gates late or 40 mV off, the load copy
+within -0.65 % over 60 mV of vcasp either way, an output common-mode
+sigma of 4.3 mV over the 30 seeds (worst -9.8 mV, against the 15 mV window
+of the start-up row), a Gm sigma of 2.35 % per input with the ripple of
+300 drawn ladders at most 0.65 dB, and the output conductance rising only
+from 7.66 to 8.10 nS at ss_hot with the outputs 80 mV off vcm.
