@@ -10,11 +10,10 @@ supply current. The rules below are checked on those figures.
 import argparse
 import math
 import os
-import re
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import jinja2
 import numpy as np
@@ -108,14 +107,14 @@ def render(chosen=None, title=None):
         title=title or (f"{chosen.name}: {chosen.notes}" if chosen.notes else chosen.name))
 
 
-def instance(name, spec, unit=1, segment=None):
-    """The ngspice path of one unit of a device group, at its drain-side segment unless told."""
+def instance(name, spec):
+    """The ngspice path of the first unit of a device group, at its drain-side segment."""
     path = name.lower()
     if spec.get("count", 1) > 1:
-        path += f"_{unit}"
+        path += "_1"
     series = spec.get("series", 1)
     if series > 1:
-        path += f"_{segment or series}"
+        path += f"_{series}"
     return path
 
 
@@ -149,7 +148,7 @@ def corner_named(name, path=LIMITS):
 # one corner
 
 WATCHED = (
-    # group, template name, kind, which side of the stack
+    # group, template name, kind
     ("tail", "MTA", "nmos"),
     ("pair", "MPA2", "nmos"),
     ("cascode_n", "MCNP", "nmos"),
@@ -515,6 +514,10 @@ def report(chosen, table):
             f"{(figures['cm'] - VCM) * 1e3:+.1f}", f"{figures['loss'] * 100:.1f}", f"{figures['copy_error'] * 100:+.1f}",
             f"{figures['hd3_pct']:.2f}", f"{figures['model_attenuation_db']:.1f}", f"{figures['model_ripple_db']:.2f}",
             f"{min(rooms) * 1e3:.0f} {room_name[7:]}")))
+    loss, hd3 = worst(table, "loss", lowest=False), worst(table, "hd3_pct", lowest=False)
+    supply, attenuation = worst(table, "supply_a", lowest=False), worst(table, "model_attenuation_db")
+    lines.append(f"worst: loss {loss[1] * 100:.1f} % ({loss[0]}), HD3 {hd3[1]:.2f} % ({hd3[0]}), "
+                 f"five OTAs {5 * supply[1] * 1e6:.1f} uA ({supply[0]}), attenuation {attenuation[1]:.1f} dB ({attenuation[0]})")
     return "\n".join(lines)
 
 
