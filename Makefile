@@ -20,7 +20,7 @@ generator = $(or $(GENERATOR_$(1)),$(1))
 params = $(if $(PARAMS_$(1)),'$(PARAMS_$(1))')
 
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
-SPICE := $(PRIMITIVES:%=build/spice/%.spice) build/spice/ota.spice
+SPICE := $(PRIMITIVES:%=build/spice/%.spice) build/spice/ota.spice build/spice/ota_bias.spice build/spice/out_buffer.spice
 TABLES := build/gmid/nmos.csv build/gmid/pmos.csv
 
 .PHONY: all layouts netlists tables corners kit test unit check-layout sizing signoff clean
@@ -44,16 +44,25 @@ $(CORNER_TABLE): gmc_filter/sizing.py gmc_filter/synthesis.py gmc_filter/templat
 	$(PYTHON) -m gmc_filter.sizing table --workers $(or $(WORKERS),2) --out $@
 
 # the OTA's netlist is rendered from its template at the chosen sizes
-build/spice/ota.spice: gmc_filter/sizing.py gmc_filter/templates/ota.spice.j2
+build/spice/ota.spice: gmc_filter/sizing.py gmc_filter/templates/ota.spice.j2 gmc_filter/templates/devices.j2
 	@mkdir -p $(@D)
 	$(PYTHON) -m gmc_filter.sizing render --out $@
+
+build/spice/ota_bias.spice: gmc_filter/sizing.py gmc_filter/templates/ota_bias.spice.j2 gmc_filter/templates/devices.j2
+	@mkdir -p $(@D)
+	$(PYTHON) -m gmc_filter.sizing render-bias --out $@
+
+# the output buffer's netlist, rendered from its template at the chosen sizes
+build/spice/out_buffer.spice: gmc_filter/buffer.py gmc_filter/templates/out_buffer.spice.j2 gmc_filter/templates/devices.j2 gmc_filter/sizing.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m gmc_filter.buffer render --out $@
 
 build/spice/%.spice: $(LIBRARY)
 	@mkdir -p $(@D)
 	$(PYTHON) -m sg13g2_primitives.schematic $(call generator,$*) $(call params,$*) > $@
 
 # OTA testbench decks, netlisted from their schematics by xschem without a display
-BENCHES := build/benches/ota_gm_vd_tb.spice build/benches/ota_integrator_tb.spice build/benches/ota_ac_tb.spice
+BENCHES := build/benches/ota_gm_vd_tb.spice build/benches/ota_integrator_tb.spice build/benches/ota_ac_tb.spice build/benches/buffer_tb.spice build/benches/bias_tb.spice
 
 .PHONY: benches
 benches: $(BENCHES)
@@ -64,6 +73,9 @@ build/benches/%.spice: xschem/%.sch xschem/ota.sym xschem/xschemrc
 	@mkdir -p $(@D) build/xschem
 	HOME=$(abspath build/xschem) xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $<
 	@! grep 'IS MISSING' $@
+
+build/benches/buffer_tb.spice: xschem/out_buffer.sym
+build/benches/bias_tb.spice: xschem/ota_bias.sym
 
 # gm/ID tables of both devices at the six corners, written together by one run
 $(TABLES) &: gmc_filter/gmid.py signoff/gmc_filter.limits.toml | kit
@@ -80,12 +92,17 @@ unit: all build/extracted/cap_array.spice
 	$(PYTHON) checks/cap_centroids.py build/gds/cap_array.gds
 	$(PYTHON) -m pytest -q tests
 
-# The sizing study of the OTA at the six corners, and the rules on the chosen design.
-# It is not part of `make test`: the node loss rule at ff_hot is open in signoff/pending.
-sizing: | kit
+# The sizing study of the OTA at the six corners, the rules on the chosen design, the buffer study, and the
+# bias cell and supply budget with one OTA tuned by vtune. It is not part of `make test`: the node loss rule
+# at ff_hot and the stack margins with the real bias cell are open in signoff/pending.
+sizing: $(CORNER_TABLE) | kit
 	@mkdir -p build
 	$(PYTHON) -m gmc_filter.sizing study --workers $(or $(WORKERS),4) > build/sizing_study.txt
-	$(PYTHON) -m gmc_filter.sizing check --workers $(or $(WORKERS),4)
+	$(PYTHON) -m gmc_filter.buffer study --workers $(or $(WORKERS),4) > build/buffer_study.txt
+	status=0; \
+	$(PYTHON) -m gmc_filter.sizing check --workers $(or $(WORKERS),4) || status=1; \
+	$(PYTHON) -m gmc_filter.sizing budget --workers $(or $(WORKERS),4) || status=1; \
+	exit $$status
 
 # guard rings, row dummies and dummy rings, read from the drawn shapes
 check-layout: $(GDS)

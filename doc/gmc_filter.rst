@@ -2,10 +2,11 @@ gm-C filter: output stage, load and start-up
 =============================================
 
 This note adds to the plan what a second review of it found about the
-filter's output and its start-up bench. None of it is built yet. The parts
-that build the filter, its benches and its sizing take these rules as part of
-their description, and the rows that they affect stay open in
-``signoff/pending`` until they do.
+filter's output and its start-up bench. Of these parts only the output
+buffer is built so far (see Output buffer below). The parts that build the
+filter, its benches and its sizing take these rules as part of their
+description, and the rows that they affect stay open in ``signoff/pending``
+until they do.
 
 Output load
 -----------
@@ -66,6 +67,321 @@ Rules for the buffer:
 - Its wideband noise is sampled by the band-pass and folded into the band.
   The noise row (1 Hz to 30 kHz) does not see it, so the sampled noise of the
   buffer on its load is printed as a figure of its own.
+
+Output buffer
+-------------
+
+Each side of the output is a two-stage NMOS-input OTA in unity gain, in the
+cell ``out_buffer``. Its netlist is rendered from
+``gmc_filter/templates/out_buffer.spice.j2`` at the sizes in
+``gmc_filter/buffer.py``, into ``build/spice/out_buffer.spice`` by ``make``.
+
+In the first stage the input device MI and the feedback device MF form a
+pair on a tail of two bias units. MF's drain sits on the PMOS diode MD, and
+MI's drain on the mirror device MM, node y. The second stage is the PMOS MO
+against a sink of six bias units, and a MIM capacitor from y to the output,
+with its bottom plate on the output, sets the loop's bandwidth. MO is sized so that y sits close to the diode
+voltage, and both pair drains then see nearly the same voltage whatever the
+supply. This is
+what holds the common mode, because the kit's NMOS devices have a low output
+resistance at any length, and a pair whose two drains sit at different
+voltages carries a systematic offset of a few mV (see the five-transistor row
+below). The pair's source follows the input, so its gate leakage and most of
+its gate capacitance are bootstrapped.
+
+Every current comes from NMOS units of 2/5 um on ``vbn``, the gate of the
+bias cell's 2/5 um reference diode at 100 nA. A side takes eight units, and
+both sides draw 1.93 to 2.27 uA because each unit runs 20 to 40 % above the
+reference at its own drain voltage. The cell contains no ideal element and
+makes no PMOS bias. ``vcm`` is not used by this cell. The port stays so that
+a buffer with its own common-mode loop can replace it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Description
+   * - inp, inn
+     - inputs, from v3 of the ladder, common mode at vcm
+   * - outp, outn
+     - outputs, ``outp`` follows ``inp`` and ``outn`` follows ``inn``
+   * - vbn
+     - gate of the bias cell's reference diode (2/5 um, 100 nA)
+   * - vcm
+     - common-mode reference, not connected inside this cell
+   * - vdd, vss
+     - supply
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group, each side
+     - Size (um)
+   * - tail
+     - two units of 2/5 on vbn
+   * - pair MI, MF
+     - 2/10
+   * - PMOS diode MD and mirror MM
+     - 3/4
+   * - output MO
+     - two units of 4.5/1
+   * - output sink
+     - six units of 2/5 on vbn
+   * - Miller capacitor
+     - one cap_cmim of 13 by 13 um (0.256 pF typical)
+
+Choice of topology
+~~~~~~~~~~~~~~~~~~
+
+``PDK=ihp-sg13g2 python3 -m gmc_filter.buffer study --workers 3`` runs four
+candidates at the six CI corners. Each corner's deck takes the operating
+point with the inputs at vcm and at plus and minus 100 mV a side, the gain at
+10 kHz on 0.5 pF a side (at the corner's MIM value), the input admittance and
+a 10 mV step into outputs with no load, as they are while the sampler resets.
+Room is the margin above vdss of every device whose gate is not on its drain.
+The table gives the range or the worst value over the corners, with both
+sides together for the supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - cm error at vcm (mV)
+     - Gain at 10 kHz (dB)
+     - Supply (uA)
+     - Least room at vcm (mV)
+     - Least room at 100 mV (mV)
+     - Offset sigma (mV)
+     - Step overshoot, no load (%)
+   * - five_transistor (5T OTA a side, 4 tail units)
+     - -2.72 to +3.80
+     - -0.29 to -0.15
+     - 1.06
+     - 57 (MI, ss_hot)
+     - -32 (MI, ss_hot)
+     - 1.89
+     - 3.4
+   * - current_mirror (both pair drains on PMOS diodes, cascoded NMOS mirror)
+     - -0.85 to +0.12
+     - -0.03 to -0.02
+     - 2.12
+     - 44 (NMOS mirror, ff_hot)
+     - 17 (MI, ss_hot)
+     - 3.33
+     - 0 to 341
+   * - miller (chosen)
+     - +0.17 to +0.80
+     - +0.002 to +0.008
+     - 2.27
+     - 76 (MM, ff_hot)
+     - 35 (MF, ss_hot)
+     - 2.22
+     - 2.8 to 8.5
+   * - differential (cross-connected pairs, CMFB to vcm)
+     - -7.05 to -2.77
+     - -0.58 to -0.35
+     - 0.81
+     - 32 (input pair, ff_hot)
+     - -105 (input pair, ff_hot)
+     - 1.89
+     - 0.7 to 2.3
+
+The five-transistor OTA has its input device's drain on the PMOS diode and
+its feedback device's drain on the output. Its common-mode error therefore
+follows the diode voltage against vcm and reaches +3.8 mV at ff_cold, where
+vdd is 1.32 V, and its loop gain of about 40 leaves -0.15 to -0.29 dB. At
++100 mV its input device is in triode at ss_hot. The current-mirror OTA puts
+both pair drains on diodes and meets the common mode, but half of its loop
+runs through three mirror nodes. With no load on its outputs it overshoots a 10 mV step by 48 % at ff_hot,
+319 % at ss_cold and 341 % at sf_cold, and the sampler leaves the outputs
+bare for 2.6 us of every 5 us. The differential buffer loads its
+outputs with the output conductance of both pairs, so its gain is -0.35 to
+-0.58 dB and its common mode -2.8 to -7.1 mV, and at 100 mV a side its input
+pair carries 200 mV differential and the output misses the input by up to
+24.5 mV. Its input devices are not bootstrapped, so their conductance is ten
+times that of the others (0.18 nS at ff_hot) and their capacitance three
+times (99 fF). Only its first sizing was run.
+
+The two-stage OTA meets every target at every corner, so it is chosen. Its
+output common mode is that of v3 plus 0.2 to 0.8 mV, which puts the filter's
+output within -5.1 to +7.3 mV of vcm with v3's own error of -5.3 to +6.5 mV.
+Its least room at 100 mV, 35 mV on the feedback device at ss_hot, is below
+the 50 mV rule that the OTA keeps at vcm, where the buffer has 76 mV.
+
+Figures at the corners
+~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m gmc_filter.buffer table`` writes the chosen buffer's figures
+into ``build/sizing/buffer_corners.csv``, and ``budget_rows()`` in
+``gmc_filter/buffer.py`` returns them for the sizing's budgets. The loop time
+constant is the Miller capacitor over the gm of the input device, the load
+time constant 0.5 pF (at the corner's MIM value) over the gm of both MO
+units. The input conductance and capacitance are those of one input. The
+offset sigma is analytic, from the threshold, current-factor, width and
+length sigmas that the kit's mismatch library gives (read from
+``sg13g2_moslv_mismatch.lib`` and checked against how
+``sg13g2_moslv_mod_mismatch.lib`` applies them), for the pair and the PMOS
+mirror of both sides. No Monte Carlo run of the buffer has been made yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply (uA)
+     - cm error (mV)
+     - Gain at 10 kHz (dB)
+     - Loop tau (ns)
+     - Load tau (ns)
+     - gin (nS)
+     - cin (fF)
+     - Offset sigma (mV)
+   * - tt
+     - 2.02
+     - +0.36
+     - +0.004
+     - 103
+     - 26
+     - 0.003
+     - 28.0
+     - 2.17
+   * - ss_hot
+     - 2.04
+     - +0.77
+     - +0.008
+     - 149
+     - 37
+     - 0.002
+     - 29.1
+     - 2.22
+   * - ff_cold
+     - 2.02
+     - +0.17
+     - +0.002
+     - 73
+     - 19
+     - 0.006
+     - 27.4
+     - 2.13
+   * - ss_cold
+     - 1.93
+     - +0.21
+     - +0.003
+     - 98
+     - 24
+     - 0.001
+     - 27.7
+     - 2.15
+   * - ff_hot
+     - 2.27
+     - +0.80
+     - +0.007
+     - 108
+     - 28
+     - 0.018
+     - 29.4
+     - 2.22
+   * - sf_cold
+     - 1.95
+     - +0.18
+     - +0.002
+     - 87
+     - 22
+     - 0.002
+     - 27.7
+     - 2.15
+
+The input conductance at ff_hot, 0.018 nS, is 0.015 % of the OTA's Gm there, and
+the input capacitance adds about 2.4 % to v3. The later models can take the
+buffer's gain as 0 dB within 0.01 dB.
+
+Testbench
+~~~~~~~~~
+
+``xschem/buffer_tb.sch`` places two buffers on the same inputs around the
+symbol ``xschem/out_buffer.sym``. The first has 0.5 pF on each output, and
+an ammeter in series with its ``inp`` and its supply. The second drives the
+switched load: ideal bench switches reset each 0.5 pF to vcm and connect it
+to its output for the last 2.4 us of every 5 us. A bench stand-in for the
+bias cell, an ideal 100 nA from vdd into a 2/5 um diode on ``vbn``, is drawn
+apart so that the bias cell can replace it. The control script in the
+schematic prints the figures below with the inputs at vcm, then runs a
+transient of 110 us with 10 kHz at 400 mVppd differential and writes the
+waveforms. ``benches/buffer_bench.py`` assembles and runs the deck at one
+corner (with 0.5 pF at the corner's MIM value), and judges the held samples
+from 10 to 110 us with ``benches/held_samples.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``cm_error_mv``
+     - output common mode of the fixed-load copy minus vcm, inputs at vcm
+   * - ``gain_10k_db``
+     - differential gain at 10 kHz on 0.5 pF
+   * - ``cin_ff``, ``gin_ns``
+     - capacitance at 10 kHz and conductance at 10 Hz of one input
+   * - ``supply_ua``
+     - supply current of one buffer (both sides), without the stand-in
+   * - ``held_error_pct``
+     - largest error of the held samples against the input, in % of its peak
+   * - ``settling_error_pct``
+     - largest error of the held samples against the fixed-load copy
+   * - ``settling_tau_ns``
+     - time constant fitted to the error against the fixed-load copy in the
+       window that ends on the first crest
+
+The figures below come from the runner at each corner, with a header as
+signoff writes it (``python3 benches/buffer_bench.py
+build/benches/buffer_tb.spice --corner C --header H --netlist
+build/spice/out_buffer.spice --vdd V``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - held_error_pct
+     - settling_error_pct
+     - settling_tau_ns
+   * - tt
+     - 0.68
+     - 0.0032
+     - 19.1
+   * - ss_hot
+     - 0.99
+     - 0.0036
+     - 26.0
+   * - ff_cold
+     - 0.48
+     - 0.0029
+     - 15.8
+   * - ss_cold
+     - 0.65
+     - 0.0035
+     - 19.6
+   * - ff_hot
+     - 0.73
+     - 0.0029
+     - 20.5
+   * - sf_cold
+     - 0.58
+     - 0.0032
+     - 18.0
+
+The held error against the input is the buffer's phase lag at 10 kHz, about
+2 pi times 10 kHz times the loop time constant. Against the fixed-load copy
+the held samples are within 0.004 %, far inside the 0.5 % of the
+``sampled_error_pct`` row. When the load connects, it shares charge with the
+output, and MO, whose gate follows the output through the Miller capacitor,
+supplies the charge with a time constant near the load time constant. The
+first stage meanwhile charges the Miller capacitor, so the error overshoots
+(by 18 % of the step at tt) and returns with the loop time constant. At tt the
+error is below 0.04 mV 1.4 us after the load connects. The fitted
+``settling_tau_ns`` covers the fast part only and ends where the error
+crosses zero, so it reads 0.70 to 0.84 of the load time constant. The test
+that compares the two within 20 % is a listed miss.
+
+The buffer's sampled noise on its load is not computed yet.
 
 Load on the benches
 -------------------

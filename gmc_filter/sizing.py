@@ -98,13 +98,58 @@ def variant(name, notes, **changes):
 
 # netlist
 
+def environment():
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True, lstrip_blocks=True,
+                              keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
+
+
 def render(chosen=None, title=None):
     chosen = chosen or CHOSEN
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), trim_blocks=True,
-                                     lstrip_blocks=True, keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
-    return environment.get_template("ota.spice.j2").render(
+    return environment().get_template("ota.spice.j2").render(
         sizes=chosen.sizes, telescopic=chosen.telescopic,
         title=title or (f"{chosen.name}: {chosen.notes}" if chosen.notes else chosen.name))
+
+
+# bias cell
+
+OTAS = 5
+IBIAS_A = 100e-9
+
+
+def bias_sizes(chosen=None):
+    """The bias cell's devices; its replicas take the sizes of the OTA they copy."""
+    sizes = (chosen or CHOSEN).sizes
+    tail, pair, attenuator = sizes["tail"], sizes["pair"], sizes["attenuator"]
+    return {
+        "reference": device(2.0, 5.0, 6),
+        "follower_sink": device(2.0, 5.0, 6, round(FOLLOWER_CURRENT_A / IBIAS_A)),
+        "follower": sizes["follower"],
+        "tuning": device(0.3, 10.0),
+        "mirror": device(4.0, 5.0),
+        "cascode_p": sizes["cascode_p"],
+        "cascode_n": sizes["cascode_n"],
+        "tail": tail,
+        "tail_half": device(tail["w"], tail["l"], tail["series"], tail["count"] // 2),
+        "pair": pair,
+        "pair_pair": device(pair["w"], pair["l"], pair["series"], 2),
+        # the replica channel runs at half the current of an OTA's channel, at the same ratio
+        "attenuator": device(attenuator["w"], attenuator["l"], 2 * attenuator["series"]),
+        "attenuator_m2": device(sizes["attenuator_m2"]["w"], attenuator["l"], 2 * attenuator["series"]),
+        "column_diode": device(1.0, 2.0),
+        "column_source": device(1.0, 5.0),
+        "divider_n_top": device(0.45, 10.0),
+        "divider_n_bottom": device(0.25, 10.0),
+        "divider_p": device(1.0, 4.0),
+        "shifter": device(1.0, 1.0),
+        "amplifier_pair": device(2.0, 8.0),
+        "amplifier_mirror": device(2.0, 8.0),
+    }
+
+
+def render_bias(chosen=None, title=None):
+    return environment().get_template("ota_bias.spice.j2").render(
+        sizes=bias_sizes(chosen), outputs=OTAS,
+        title=title or "bias cell: ibias reference, tuning mirror and servoed cascode gates")
 
 
 def instance(name, spec):
@@ -487,6 +532,306 @@ def area_um2(unit_um):
     return (6 * pitch + 1.92) * (6 * pitch + 29.72)
 
 
+# bias cell with one OTA
+
+BIAS_DECK = """Bias cell and one OTA at {name}
+.lib cornerMOSlv.lib {library}
+.temp {temp}
+.option tnom=27 gmin=1e-15
+.include ota.spice
+.include ota_bias.spice
+.csparam gm_target={gm_target}
+
+* the bias cell has its own supply source, so that its current is read apart from the OTA's
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vcm}
+vtune vtune 0 0.6
+iref vddb ibias {ibias}
+xb ibias vtune vcm itail {loads} vbp vcasn vcasp vddb vss ota_bias
+{load_diodes}
+vi1p in1p vcm dc 0
+ei1n in1n vcm in1p vcm -1
+vi2p in2p vcm dc 0
+vi2n in2n vcm dc 0
+vop hp vcm dc 0
+von hn vcm dc 0
+rholdp outp hp 1
+rholdn outn hn 1
+xo in1p in1n in2p in2n outp outn itail vbp vcasn vcasp vcm vdd vss ota
+
+.control
+* bisection on vtune for the Gm target, outputs held at vcm
+set low = 0
+set high = {vtune_max}
+repeat {vtune_steps}
+  let vt = ($low + $high) / 2
+  alter @vtune[dc] = vt
+  alter @vi1p[dc] = 0.001
+  op
+  let plus = i(vop)
+  set plus = "$&plus"
+  alter @vi1p[dc] = -0.001
+  op
+  let gm = ($plus - i(vop)) / 0.004
+  let vt = ($low + $high) / 2
+  if gm > gm_target
+    set high = "$&vt"
+  else
+    set low = "$&vt"
+  end
+end
+let vt = ($low + $high) / 2
+set vtune_now = "$&vt"
+alter @vtune[dc] = vt
+alter @vi1p[dc] = 0.001
+op
+let plus = i(vop)
+set plus = "$&plus"
+alter @vi1p[dc] = -0.001
+op
+let tuned_gm = ($plus - i(vop)) / 0.004
+print tuned_gm
+alter @vi1p[dc] = 0
+
+* currents and stack at the tuned vtune
+op
+let tuned_vtune = $vtune_now
+print tuned_vtune
+let bias_supply_a = -i(vddb)
+let ota_supply_a = -i(vdd)
+let vcasn_v = v(vcasn)
+let vcasp_v = v(vcasp)
+print bias_supply_a ota_supply_a vcasn_v vcasp_v
+{current_lines}
+{margin_lines}
+
+* outputs free
+alter rholdp = 1e9
+alter rholdn = 1e9
+op
+let cm = (v(outp) + v(outn)) / 2
+print cm
+alter rholdp = 1
+alter rholdn = 1
+
+* Gm against vtune
+{sweep_lines}
+.endc
+.end
+"""
+
+VTUNE_MAX = 1.2
+VTUNE_STEPS = 13
+SWEEP_VTUNE = tuple(round(0.1 * step, 1) for step in range(13))
+MIRROR_LIMIT = 0.05
+
+
+def current_sum(path, spec, kind):
+    """ngspice expression of the current through every unit of a device group (drain-side segments)."""
+    count = spec.get("count", 1)
+    series = spec.get("series", 1)
+    names = []
+    for unit in range(count):
+        name = path if count == 1 else f"{path}_{unit + 1}"
+        if series > 1:
+            name += f"_{series}"
+        names.append(f"abs(@n.{name}.nsg13_lv_{kind}[ids])")
+    return " + ".join(names)
+
+
+def bias_mirrors(chosen=None):
+    """(name, current, target) of every mirrored current, as ngspice expressions.
+
+    The tuning mirror's outputs are judged against the tuning device, the ibias copies against ibias, and
+    the replica columns against the OTA's own tail, which they copy at the same drain voltage.
+    """
+    chosen = chosen or CHOSEN
+    bias = bias_sizes(chosen)
+    ota_tail = current_sum("xo.xmta", chosen.sizes["tail"], "nmos")
+    tuning = current_sum("xb.xmtune", bias["tuning"], "nmos")
+    ibias = current_sum("xb.xmref", bias["reference"], "nmos")
+    mirrors = [("follower_bias", current_sum("xb.xmbp", bias["follower"], "pmos"), f"{FOLLOWER_CURRENT_A / IBIAS_A:g} * ({ibias})"),
+               ("follower_copy", current_sum("xo.xms_in1p", chosen.sizes["follower"], "pmos"), f"{FOLLOWER_CURRENT_A / IBIAS_A:g} * ({ibias})"),
+               ("itail1", current_sum("xo.xmtd", chosen.sizes["tail"], "nmos"), tuning)]
+    for k in range(2, OTAS + 1):
+        mirrors.append((f"itail{k}", current_sum(f"xd{k}", chosen.sizes["tail"], "nmos"), tuning))
+    mirrors += [("tail_diode", current_sum("xb.xmtd", bias["tail"], "nmos"), tuning),
+                ("column_n", current_sum("xb.xmnt", bias["tail"], "nmos"), ota_tail),
+                ("column_p", current_sum("xb.xmpt", bias["tail"], "nmos"), ota_tail),
+                ("divider_source", current_sum("xb.xmst", bias["tail_half"], "nmos"), f"0.5 * ({ota_tail})")]
+    for name, path in (("amplifier_n", "xb.xmns"), ("amplifier_p", "xb.xmps"), ("shifter_1", "xb.xmfs1"), ("shifter_2", "xb.xmfs2")):
+        mirrors.append((name, current_sum(path, bias["reference"], "nmos"), ibias))
+    return mirrors, ota_tail, tuning
+
+
+def bias_deck(chosen, corner, gm_target):
+    chosen = chosen or CHOSEN
+    sizes = chosen.sizes
+    mirrors, ota_tail, tuning = bias_mirrors(chosen)
+    current_lines = [f"let ota_tail_a = {ota_tail}", f"let tuning_a = {tuning}", "print ota_tail_a tuning_a"]
+    for name, current, target in mirrors:
+        current_lines += [f"let current_{name} = {current}", f"let target_{name} = {target}",
+                          f"print current_{name} target_{name}"]
+    margin_lines = []
+    for group, name, kind in WATCHED:
+        path = instance(name, sizes[group])
+        margin_lines.append(f"let margin_{group} = abs(@n.xo.x{path}.nsg13_lv_{kind}[vds]) - abs(@n.xo.x{path}.nsg13_lv_{kind}[vdss])")
+        margin_lines.append(f"print margin_{group}")
+    sweep_lines = []
+    for index, vtune in enumerate(SWEEP_VTUNE):
+        sweep_lines += [f"alter @vtune[dc] = {vtune}", "alter @vi1p[dc] = 0.001", "op", "let plus = i(vop)",
+                        'set plus = "$&plus"', "alter @vi1p[dc] = -0.001", "op",
+                        f"let gm_sweep_{index} = ($plus - i(vop)) / 0.004", f"print gm_sweep_{index}",
+                        "alter @vi1p[dc] = 0", "op", f"let tail_sweep_{index} = {ota_tail}", f"print tail_sweep_{index}"]
+    loads = " ".join(f"itail{k}" for k in range(2, OTAS + 1))
+    # every other tuning output enters a copy of the OTA's tail diode
+    diodes = []
+    tail = sizes["tail"]
+    for k in range(2, OTAS + 1):
+        for unit in range(tail["count"]):
+            diodes.append(f"xd{k}_{unit + 1} itail{k} itail{k} vss vss sg13_lv_nmos w={tail['w']}u l={tail['l']}u ng=1")
+    return BIAS_DECK.format(
+        name=corner["name"], library=LIBRARIES[corner["process"]], temp=corner["temp"], vdd=float(corner["vdd"]),
+        vcm=VCM, ibias=IBIAS_A, gm_target=gm_target, loads=loads, load_diodes="\n".join(diodes),
+        vtune_max=VTUNE_MAX, vtune_steps=VTUNE_STEPS, current_lines="\n".join(current_lines),
+        margin_lines="\n".join(margin_lines), sweep_lines="\n".join(sweep_lines))
+
+
+def run_bias_corner(chosen, corner, gm_target, folder):
+    chosen = chosen or CHOSEN
+    os.makedirs(folder, exist_ok=True)
+    for name, text in (("ota.spice", render(chosen)), ("ota_bias.spice", render_bias(chosen))):
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(text)
+    deck = os.path.join(folder, "bias.cir")
+    with open(deck, "w") as handle:
+        handle.write(bias_deck(chosen, corner, gm_target))
+    figures = ngspice.run(deck, folder)
+    mirrors, _, _ = bias_mirrors(chosen)
+    needed = ["tuned_gm", "tuned_vtune", "bias_supply_a", "ota_supply_a", "cm", "ota_tail_a", "tuning_a"]
+    needed += [f"{kind}_{name}" for name, _, _ in mirrors for kind in ("current", "target")]
+    needed += [f"gm_sweep_{index}" for index in range(len(SWEEP_VTUNE))]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise SizingError(f"{corner['name']}: the bias deck printed no {', '.join(missing)}")
+    for name, _, _ in mirrors:
+        target = figures[f"target_{name}"]
+        if target <= 0:
+            raise SizingError(f"{corner['name']}: the target of {name} is {target:g} A")
+        figures[f"error_{name}"] = figures[f"current_{name}"] / target - 1
+    figures["gm_target"] = gm_target
+    return figures
+
+
+def bias_all(workers, folder, table_path=None, chosen=None):
+    rows = read_table(table_path or os.path.join(ROOT, "build", "sizing", "ota_corners.csv"))
+    every = corners()
+    missing = [corner["name"] for corner in every if corner["name"] not in rows]
+    if missing:
+        raise SizingError(f"the corner table has no {', '.join(missing)}")
+
+    def one(corner):
+        return corner["name"], run_bias_corner(chosen, corner, rows[corner["name"]]["gm_target"],
+                                               os.path.join(folder, "bias", corner["name"]))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(pool.map(one, every))
+
+
+def bias_violations(name, figures):
+    """The mirror, stack, common-mode and tuning rules at one corner, with the real bias cell."""
+    found = []
+    for key, value in sorted(figures.items()):
+        if key.startswith("error_") and abs(value) > MIRROR_LIMIT:
+            found.append(f"{name}: {key[6:]} is {value * 100:+.1f} % from its target")
+    found += [line for line in violations(name, {key: value for key, value in figures.items()
+                                                  if key.startswith("margin_") or key == "cm"})]
+    if abs(figures["tuned_gm"] / figures["gm_target"] - 1) > 0.01:
+        found.append(f"{name}: vtune up to {VTUNE_MAX} V reaches {figures['tuned_gm'] * 1e9:.1f} nA/V against "
+                     f"{figures['gm_target'] * 1e9:.1f} nA/V")
+    return found
+
+
+def bias_report(table):
+    mirrors, _, _ = bias_mirrors()
+    names = [name for name, _, _ in mirrors]
+    lines = ["bias cell with one OTA tuned by vtune (errors of each mirrored current against its target, %)"]
+    lines.append(" ".join(f"{item:>10s}" for item in ("corner", "vtune V", "bias uA", "OTA uA", "vcasn V", "vcasp V",
+                                                       "cm mV", "room mV", "worst mirror")))
+    for corner, figures in table.items():
+        rooms = {key[7:]: value for key, value in figures.items() if key.startswith("margin_")}
+        least = min(rooms, key=rooms.get)
+        worst = max(names, key=lambda name: abs(figures[f"error_{name}"]))
+        lines.append(" ".join(f"{value:>10s}" for value in (
+            corner, f"{figures['tuned_vtune']:.3f}", f"{figures['bias_supply_a'] * 1e6:.2f}",
+            f"{figures['ota_supply_a'] * 1e6:.2f}", f"{figures['vcasn_v']:.3f}", f"{figures['vcasp_v']:.3f}",
+            f"{(figures['cm'] - VCM) * 1e3:+.1f}", f"{rooms[least] * 1e3:.0f} {least}",
+            f"{worst} {figures[f'error_{worst}'] * 100:+.1f}")))
+    lines.append("")
+    lines.append(" ".join(f"{item:>15s}" for item in ["mirror"] + list(table)))
+    for name in names:
+        lines.append(" ".join(f"{value:>15s}" for value in [name] + [f"{table[corner][f'error_{name}'] * 100:+.2f}" for corner in table]))
+    lines.append("")
+    lines.append("Gm of one OTA over its target against vtune")
+    lines.append(" ".join(f"{item:>8s}" for item in ["vtune V"] + list(table)))
+    for index, vtune in enumerate(SWEEP_VTUNE):
+        lines.append(" ".join(f"{value:>8s}" for value in [f"{vtune:.1f}"] + [
+            f"{table[corner][f'gm_sweep_{index}'] / table[corner]['gm_target']:.3f}" for corner in table]))
+    return "\n".join(lines)
+
+
+# supply and buffer budgets
+
+SUPPLY_LIMIT_A = 50e-6
+
+
+def budget(bias_table, buffer_table, corner_rows):
+    """Per corner: five OTAs and the bias cell at the tuned vtune, the two buffers, and the buffer's share of v3."""
+    result = {}
+    for corner, figures in bias_table.items():
+        if corner not in buffer_table or corner not in corner_rows:
+            raise SizingError(f"the buffer or corner table has no corner {corner!r}")
+        buffer_row, row = buffer_table[corner], corner_rows[corner]
+        unit = synthesis.unit_capacitance(CHOSEN.unit_um) * MIM_SCALE[corner_named(corner).get("cap")]
+        v3 = 3 * unit + 2 * row["cout"] + 2 * row["cin"]
+        result[corner] = {
+            "otas_a": OTAS * figures["ota_supply_a"],
+            "bias_a": figures["bias_supply_a"],
+            "buffers_a": buffer_row["supply_a"],
+            "total_a": OTAS * figures["ota_supply_a"] + figures["bias_supply_a"] + buffer_row["supply_a"],
+            "buffer_cm_v": buffer_row["cm_error_v"],
+            "buffer_offset_sigma_v": buffer_row["offset_sigma_v"],
+            "buffer_loss": buffer_row["gin_s"] / row["gm_target"],
+            "buffer_cin_share": buffer_row["cin_f"] / v3,
+            "buffer_tau_s": buffer_row.get("load_tau_s", buffer_row["tau_s"]),
+        }
+    return result
+
+
+def budget_report(table):
+    lines = ["supply and buffer budget (five OTAs and the bias cell at the tuned vtune, both buffers)"]
+    header = ("corner", "OTAs uA", "bias uA", "buffers uA", "total uA", "buf cm mV", "buf sigma mV",
+              "buf gin %", "buf cin %", "tau ns")
+    lines.append(" ".join(f"{item:>12s}" for item in header))
+    for corner, row in table.items():
+        lines.append(" ".join(f"{value:>12s}" for value in (
+            corner, f"{row['otas_a'] * 1e6:.2f}", f"{row['bias_a'] * 1e6:.2f}", f"{row['buffers_a'] * 1e6:.2f}",
+            f"{row['total_a'] * 1e6:.2f}", f"{row['buffer_cm_v'] * 1e3:+.2f}", f"{row['buffer_offset_sigma_v'] * 1e3:.2f}",
+            f"{row['buffer_loss'] * 100:.3f}", f"{row['buffer_cin_share'] * 100:.2f}", f"{row['buffer_tau_s'] * 1e9:.0f}")))
+    parts = []
+    for key, label in (("otas_a", "five OTAs"), ("bias_a", "bias cell"), ("buffers_a", "buffers"), ("total_a", "total")):
+        corner, value = worst(table, key, lowest=False)
+        parts.append(f"{label} {value * 1e6:.2f} uA ({corner})")
+    lines.append("largest: " + ", ".join(parts))
+    return "\n".join(lines)
+
+
+def budget_violations(table):
+    return [f"{corner}: total supply {row['total_a'] * 1e6:.2f} uA is above {SUPPLY_LIMIT_A * 1e6:.0f} uA"
+            for corner, row in table.items() if row["total_a"] > SUPPLY_LIMIT_A]
+
+
 # runs
 
 def size_all(chosen, workers, folder):
@@ -567,14 +912,32 @@ def read_table(path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("command", choices=("render", "table", "check", "study"))
+    parser.add_argument("command", choices=("render", "render-bias", "table", "check", "study", "bias", "budget"))
     parser.add_argument("--out", default=None)
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--folder", default=os.path.join("build", "sizing"))
     args = parser.parse_args(argv)
     try:
-        if args.command in ("render", "table"):
-            text = render() if args.command == "render" else corner_table(size_all(CHOSEN, args.workers, args.folder))
+        if args.command in ("bias", "budget"):
+            table = bias_all(args.workers, args.folder)
+            print(bias_report(table))
+            found = [line for name, figures in table.items() for line in bias_violations(name, figures)]
+            if args.command == "budget":
+                # imported here, because the buffer's own sizing imports this module
+                from gmc_filter import buffer
+                rows = budget(table, buffer.budget_rows(args.workers, os.path.join(args.folder, "buffer")),
+                              read_table(os.path.join(ROOT, "build", "sizing", "ota_corners.csv")))
+                print()
+                print(budget_report(rows))
+                found += budget_violations(rows)
+            for line in found:
+                print(f"rule: bias: {line}")
+            return 1 if found else 0
+        if args.command in ("render", "render-bias", "table"):
+            if args.command == "table":
+                text = corner_table(size_all(CHOSEN, args.workers, args.folder))
+            else:
+                text = render() if args.command == "render" else render_bias()
             if args.out:
                 os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
                 with open(args.out, "w") as handle:

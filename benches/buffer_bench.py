@@ -1,0 +1,114 @@
+"""Run the output buffer testbench at one corner: python3 benches/buffer_bench.py DECK [--corner C --header H --netlist N --vdd V]
+
+signoff calls it once a corner with SIGNOFF_CORNER, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR set. The deck is netlisted by
+xschem from xschem/buffer_tb.sch, and the held samples of its switched load
+are judged here from the waveforms it writes.
+"""
+
+import argparse
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from benches import held_samples, ngspice  # noqa: E402
+from gmc_filter import buffer, sizing  # noqa: E402
+
+WAVEFORMS = "buffer_tran.txt"
+VECTORS = 3
+DECK_FIGURES = ("cm_error_mv", "gain_10k_db", "cin_ff", "gin_ns", "supply_ua")
+
+# one period of the 10 kHz input, after the first two sampling periods
+START_S = 10e-6
+STOP_S = 110e-6
+# the connected window that ends on the first crest of the input
+CREST_S = 25e-6
+
+
+class BenchError(Exception):
+    pass
+
+
+def read(path, what):
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {what} {path}")
+    with open(path) as handle:
+        return handle.read()
+
+
+def read_path(path, what):
+    if not os.path.isfile(path):
+        raise BenchError(f"missing {what} {path}")
+    return path
+
+
+def assemble(deck_text, header, netlist, vdd, load):
+    """The deck to run: title, models, cell, the corner's values, then the bench."""
+    lines = deck_text.splitlines()
+    if not lines:
+        raise BenchError("the deck is empty")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    values = [f".param vdd={vdd}", f".param cload={load:.6g}"]
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *values, *body, ".end", ""])
+
+
+def held_figures(path):
+    """Held-sample error against the input and against the fixed-load copy, and the settling time constant."""
+    if not os.path.isfile(path):
+        raise BenchError(f"the deck wrote no waveforms {path}")
+    time, (source, fixed, held) = held_samples.read_wrdata(path, VECTORS)
+    window = (time >= START_S) & (time <= STOP_S)
+    if not window.any():
+        raise BenchError(f"{path} holds no point between {START_S:g} and {STOP_S:g} s")
+    peak = float(abs(source[window]).max())
+    against_input = held_samples.held_error(time, held, source, START_S, STOP_S, peak)
+    against_fixed = held_samples.held_error(time, held, fixed, START_S, STOP_S, peak)
+    tau = held_samples.settling_tau(time, held, fixed, CREST_S - held_samples.HOLD, CREST_S)
+    return [("held_error_pct", against_input["error_pct"]), ("settling_error_pct", against_fixed["error_pct"]),
+            ("settling_tau_ns", tau * 1e9)]
+
+
+def run(deck, corner, header, netlist, vdd, folder):
+    load = buffer.LOAD_F * sizing.MIM_SCALE[sizing.corner_named(corner).get("cap")]
+    text = assemble(read(deck, "deck"), os.path.abspath(read_path(header, "header")),
+                    os.path.abspath(read_path(netlist, "netlist")), vdd, load)
+    os.makedirs(folder, exist_ok=True)
+    waveforms = os.path.join(folder, WAVEFORMS)
+    if os.path.exists(waveforms):
+        os.remove(waveforms)
+    target = os.path.join(folder, os.path.basename(deck))
+    with open(target, "w") as handle:
+        handle.write(text)
+    figures = ngspice.run_all(target, folder)
+    names = [name for name, _ in figures]
+    for name in DECK_FIGURES:
+        if names.count(name) != 1:
+            raise BenchError(f"{deck} printed {name} {names.count(name)} times, not once")
+    return figures + held_figures(waveforms)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", os.path.join("build", "buffer_bench")))
+    args = parser.parse_args(argv)
+    try:
+        for name in ("corner", "header", "netlist", "vdd"):
+            if not getattr(args, name):
+                raise BenchError(f"no {name}: give --{name} or run under signoff")
+        figures = run(args.deck, args.corner, args.header, args.netlist, args.vdd, args.folder)
+    except (BenchError, held_samples.HeldSampleError, sizing.SizingError, ngspice.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
