@@ -179,9 +179,14 @@ start-up.
      - Breaks the filter in its application
      - Output buffers inside ``gmc_filter`` with their common mode set by
        feedback, the band-pass load stated under the ports, and 0.5 pF on
-       every filter bench. Not built yet.
-     - ``benches/studies/ladder_load.sp`` shows the case. The response
-       bench with its load is not built yet.
+       every filter bench. The buffer ``out_buffer`` is built, a two-stage
+       unity-gain OTA a side (the note gm-C filter: output stage, load and
+       start-up, section Output buffer).
+     - ``benches/studies/ladder_load.sp`` shows the case. The ``buffer``
+       bench drives 0.5 pF a side and the switched load at six corners
+       (``signoff run signoff/gmc_filter.toml``), and
+       ``tests/test_buffer.py`` checks it. The response bench of the whole
+       filter with its load is not built yet.
    * - SR-2
      - The start-up bench has no differential input and looks only at v3.
        If X2's common-mode loop hangs with vL at vss, X4 and X5 still hold
@@ -220,9 +225,11 @@ gm-C filter: output stage, load and start-up.
        ss_hot, ss_cold and sf_cold, so ``startup_ms`` fails everywhere.
      - High
      - The buffer's common mode is set by feedback (NMOS-input unity-gain
-       OTA on each side, or a differential buffer with its own CMFB).
-     - ``benches/studies/second_review/follower_shift.py``. The buffer is
-       not built yet.
+       OTA on each side, or a differential buffer with its own CMFB). The
+       two-stage unity-gain OTA was chosen from four candidates.
+     - ``benches/studies/second_review/follower_shift.py``. The buffer
+       study (``python3 -m gmc_filter.buffer study``) and the ``buffer``
+       bench's ``cm_error_mv`` at six corners, +0.2 to +0.9 mV.
    * - BR-2
      - A 5-transistor NMOS-input buffer has -5.1 to +7.2 mV of systematic
        common-mode error over the corners, leaving 2.8 mV of the 10 mV
@@ -231,8 +238,12 @@ gm-C filter: output stage, load and start-up.
      - Medium
      - The buffer is sized into the common-mode and offset budgets, and
        the Monte Carlo prints the output common mode.
-     - ``benches/studies/second_review/buffer_cm_error.py``. The sizing is
-       not built yet.
+     - ``benches/studies/second_review/buffer_cm_error.py``.
+       ``python3 -m gmc_filter.sizing budget`` prints the buffer's
+       common-mode error (+0.2 to +0.9 mV) and analytic offset sigma
+       (2.13 to 2.22 mV) at six corners. ``tests/test_buffer.py`` compares
+       the bench's common-mode error with an operating point of the buffer
+       alone. The Monte Carlo is not run yet.
    * - BR-3
      - A switched load on the thd bench puts kicks on the 19th to 21st
        harmonics of 10 kHz, so a healthy follower pair reads 0.8 to 2.1 %
@@ -281,7 +292,12 @@ gm-C filter: output stage, load and start-up.
      - Low
      - The bias source is stated and the supply budget takes the buffer
        at its largest corner.
-     - Not built yet.
+     - Every buffer current is a copy of the bias cell's ibias reference.
+       ``python3 -m gmc_filter.sizing budget`` takes each part at its
+       largest corner (five OTAs 35.25 uA at ff_cold, the bias cell
+       4.77 uA at ss_hot, the buffers 1.66 uA at ff_hot) and the total,
+       39.71 uA at ff_cold. ``tests/test_bias_budget.py`` checks the
+       budget's sum and its limit.
 
 Review of the output-stage change
 ---------------------------------
@@ -323,8 +339,12 @@ kept, so most figures of the failing cases below cannot be rerun.
        prints the output common mode of every OTA at the tuned vtune.
      - The sizing prints the output common mode with the outputs free at
        six corners and fails beyond 10 mV. The chosen design is -5.3 to
-       +6.5 mV off (the OTA note, section Chosen design). The common-mode
-       error on the buffer bench and ``startup_ms`` at six corners are not
+       +6.5 mV off (the OTA note, section Chosen design), and -5.4 to
+       +6.3 mV with the bias cell and vtune tuning
+       (``python3 -m gmc_filter.sizing bias``). The bias cell mirrors the
+       tuning device into every tail, and the ``bias`` bench prints each
+       output against it at six corners. The buffer bench's common-mode
+       error is +0.2 to +0.9 mV. ``startup_ms`` at six corners is not
        built yet.
    * - R2-2
      - The closed-loop gain of the 5-transistor buffer (-0.39 dB at tt,
@@ -450,7 +470,13 @@ design instead.
      - The copy is cascoded or held at the drain voltage of the tail.
      - The copy is held at the tail's drain voltage by a replica of pair A
        and its cascode. The sizing prints the copy against the tail at six
-       corners (within 0.6 %) and fails beyond 5 %.
+       corners (within 0.6 %) and fails beyond 5 %. In the bias cell the
+       tuning mirror is a low-voltage cascoded PMOS mirror, and its replica
+       columns copy the tail at the tail's own drain voltage;
+       ``python3 -m gmc_filter.sizing bias`` prints every mirrored current
+       against its target at six corners, and ``tests/test_bias.py``
+       compares the bench's currents at tt with an operating point of the
+       cell alone.
    * - P-6
      - With the telescopic stack biased for the operating point (Gm/gout
        24 to 26 at 125 C), the loss at ff_hot is still 18 % of a 74 nA/V

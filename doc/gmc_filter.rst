@@ -89,10 +89,13 @@ voltages carries a systematic offset of a few mV (see the five-transistor row
 below). The pair's source follows the input, so its gate leakage and most of
 its gate capacitance are bootstrapped.
 
-Every current comes from NMOS units of 2/5 um on ``vbn``, the gate of the
-bias cell's 2/5 um reference diode at 100 nA. A side takes eight units, and
-both sides draw 1.93 to 2.27 uA because each unit runs 20 to 40 % above the
-reference at its own drain voltage. The cell contains no ideal element and
+Every current comes from NMOS units on ``vbn``, the gate of the bias cell's
+reference diode at 100 nA. A unit is the same composite device as the
+reference, six 2/5 um fingers in series, so that its lower fingers sit at the
+reference's drain voltage and its current follows the reference within a few
+percent. A single 2/5 um unit ran 20 to 40 % above the reference at its own
+drain voltage. A side takes eight units, and both sides draw 1.63 to
+1.66 uA. The cell contains no ideal element and
 makes no PMOS bias. ``vcm`` is not used by this cell. The port stays so that
 a buffer with its own common-mode loop can replace it.
 
@@ -106,7 +109,7 @@ a buffer with its own common-mode loop can replace it.
    * - outp, outn
      - outputs, ``outp`` follows ``inp`` and ``outn`` follows ``inn``
    * - vbn
-     - gate of the bias cell's reference diode (2/5 um, 100 nA)
+     - gate of the bias cell's reference diode (six 2/5 um fingers in series, 100 nA)
    * - vcm
      - common-mode reference, not connected inside this cell
    * - vdd, vss
@@ -118,7 +121,7 @@ a buffer with its own common-mode loop can replace it.
    * - Group, each side
      - Size (um)
    * - tail
-     - two units of 2/5 on vbn
+     - two units on vbn
    * - pair MI, MF
      - 2/10
    * - PMOS diode MD and mirror MM
@@ -126,7 +129,7 @@ a buffer with its own common-mode loop can replace it.
    * - output MO
      - two units of 4.5/1
    * - output sink
-     - six units of 2/5 on vbn
+     - six units on vbn
    * - Miller capacitor
      - one cap_cmim of 13 by 13 um (0.256 pF typical)
 
@@ -154,59 +157,59 @@ sides together for the supply.
      - Offset sigma (mV)
      - Step overshoot, no load (%)
    * - five_transistor (5T OTA a side, 4 tail units)
-     - -2.72 to +3.80
-     - -0.29 to -0.15
-     - 1.06
-     - 57 (MI, ss_hot)
-     - -32 (MI, ss_hot)
-     - 1.89
-     - 3.4
+     - -2.67 to +3.91
+     - -0.28 to -0.14
+     - 0.82
+     - 63 (MI, ss_hot)
+     - -24 (MI, ss_hot)
+     - 1.88
+     - 5.8 to 6.3
    * - current_mirror (both pair drains on PMOS diodes, cascoded NMOS mirror)
-     - -0.85 to +0.12
+     - -0.90 to +0.11
      - -0.03 to -0.02
-     - 2.12
-     - 44 (NMOS mirror, ff_hot)
-     - 17 (MI, ss_hot)
-     - 3.33
-     - 0 to 341
+     - 1.66
+     - 33 (NMOS mirror, ff_hot)
+     - 22 (MI, ss_hot)
+     - 3.32
+     - 23 to 10500
    * - miller (chosen)
-     - +0.17 to +0.80
+     - +0.22 to +0.88
      - +0.002 to +0.008
-     - 2.27
-     - 76 (MM, ff_hot)
-     - 35 (MF, ss_hot)
+     - 1.66
+     - 62 (MM, ff_hot)
+     - 39 (MF, ss_hot)
      - 2.22
-     - 2.8 to 8.5
+     - 2.9 to 8.7
    * - differential (cross-connected pairs, CMFB to vcm)
-     - -7.05 to -2.77
-     - -0.58 to -0.35
-     - 0.81
-     - 32 (input pair, ff_hot)
-     - -105 (input pair, ff_hot)
+     - -8.41 to -3.45
+     - -0.62 to -0.36
+     - 0.62
+     - 21 (input pair, ff_hot)
+     - -110 (input pair, ff_hot)
      - 1.89
-     - 0.7 to 2.3
+     - 0.5 to 2.2
 
 The five-transistor OTA has its input device's drain on the PMOS diode and
 its feedback device's drain on the output. Its common-mode error therefore
-follows the diode voltage against vcm and reaches +3.8 mV at ff_cold, where
-vdd is 1.32 V, and its loop gain of about 40 leaves -0.15 to -0.29 dB. At
+follows the diode voltage against vcm and reaches +3.9 mV at ff_cold, where
+vdd is 1.32 V, and its loop gain of about 40 leaves -0.14 to -0.28 dB. At
 +100 mV its input device is in triode at ss_hot. The current-mirror OTA puts
 both pair drains on diodes and meets the common mode, but half of its loop
-runs through three mirror nodes. With no load on its outputs it overshoots a 10 mV step by 48 % at ff_hot,
-319 % at ss_cold and 341 % at sf_cold, and the sampler leaves the outputs
+runs through three mirror nodes. With no load on its outputs it overshoots a 10 mV step by 23 % at ff_hot,
+812 % at ss_cold and about 10000 % at sf_cold, where it rings, and the sampler leaves the outputs
 bare for 2.6 us of every 5 us. The differential buffer loads its
-outputs with the output conductance of both pairs, so its gain is -0.35 to
--0.58 dB and its common mode -2.8 to -7.1 mV, and at 100 mV a side its input
+outputs with the output conductance of both pairs, so its gain is -0.36 to
+-0.62 dB and its common mode -3.5 to -8.4 mV, and at 100 mV a side its input
 pair carries 200 mV differential and the output misses the input by up to
-24.5 mV. Its input devices are not bootstrapped, so their conductance is ten
-times that of the others (0.18 nS at ff_hot) and their capacitance three
-times (99 fF). Only its first sizing was run.
+31.6 mV. Its input devices are not bootstrapped, so their conductance is ten
+times that of the others (0.15 nS at ff_hot) and their capacitance three
+times (92 fF). Only its first sizing was run.
 
 The two-stage OTA meets every target at every corner, so it is chosen. Its
-output common mode is that of v3 plus 0.2 to 0.8 mV, which puts the filter's
-output within -5.1 to +7.3 mV of vcm with v3's own error of -5.3 to +6.5 mV.
-Its least room at 100 mV, 35 mV on the feedback device at ss_hot, is below
-the 50 mV rule that the OTA keeps at vcm, where the buffer has 76 mV.
+output common mode is that of v3 plus 0.2 to 0.9 mV, which puts the filter's
+output within -5.1 to +7.4 mV of vcm with v3's own error of -5.3 to +6.5 mV.
+Its least room at 100 mV, 39 mV on the feedback device at ss_hot, is below
+the 50 mV rule that the OTA keeps at vcm, where the buffer has 62 mV.
 
 Figures at the corners
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -236,62 +239,62 @@ mirror of both sides. No Monte Carlo run of the buffer has been made yet.
      - cin (fF)
      - Offset sigma (mV)
    * - tt
-     - 2.02
-     - +0.36
+     - 1.64
+     - +0.43
      - +0.004
-     - 103
-     - 26
-     - 0.003
-     - 28.0
+     - 113
+     - 32
+     - 0.002
+     - 26.8
      - 2.17
    * - ss_hot
-     - 2.04
-     - +0.77
+     - 1.65
+     - +0.88
      - +0.008
-     - 149
-     - 37
-     - 0.002
-     - 29.1
-     - 2.22
-   * - ff_cold
-     - 2.02
-     - +0.17
-     - +0.002
-     - 73
-     - 19
-     - 0.006
-     - 27.4
-     - 2.13
-   * - ss_cold
-     - 1.93
-     - +0.21
-     - +0.003
-     - 98
-     - 24
+     - 166
+     - 45
      - 0.001
      - 27.7
+     - 2.22
+   * - ff_cold
+     - 1.64
+     - +0.22
+     - +0.002
+     - 80
+     - 23
+     - 0.005
+     - 26.3
+     - 2.13
+   * - ss_cold
+     - 1.63
+     - +0.31
+     - +0.003
+     - 102
+     - 28
+     - 0.001
+     - 26.6
      - 2.15
    * - ff_hot
-     - 2.27
-     - +0.80
+     - 1.66
+     - +0.85
      - +0.007
-     - 108
-     - 28
-     - 0.018
-     - 29.4
-     - 2.22
+     - 132
+     - 37
+     - 0.013
+     - 27.9
+     - 2.21
    * - sf_cold
-     - 1.95
-     - +0.18
+     - 1.64
+     - +0.27
      - +0.002
-     - 87
-     - 22
-     - 0.002
-     - 27.7
+     - 92
+     - 26
+     - 0.001
+     - 26.5
      - 2.15
 
-The input conductance at ff_hot, 0.018 nS, is 0.015 % of the OTA's Gm there, and
-the input capacitance adds about 2.4 % to v3. The later models can take the
+The input conductance at ff_hot, 0.013 nS, is 0.010 % of the OTA's Gm there, and
+the input capacitance adds 1.2 to 1.5 % to v3 (``python3 -m gmc_filter.sizing budget``). The later models can take the
 buffer's gain as 0 dB within 0.01 dB.
 
 Testbench
@@ -302,7 +305,7 @@ symbol ``xschem/out_buffer.sym``. The first has 0.5 pF on each output, and
 an ammeter in series with its ``inp`` and its supply. The second drives the
 switched load: ideal bench switches reset each 0.5 pF to vcm and connect it
 to its output for the last 2.4 us of every 5 us. A bench stand-in for the
-bias cell, an ideal 100 nA from vdd into a 2/5 um diode on ``vbn``, is drawn
+bias cell, an ideal 100 nA from vdd into a copy of the reference diode on ``vbn``, is drawn
 apart so that the bias cell can replace it. The control script in the
 schematic prints the figures below with the inputs at vcm, then runs a
 transient of 110 us with 10 kHz at 400 mVppd differential and writes the
@@ -331,10 +334,9 @@ from 10 to 110 us with ``benches/held_samples.py``.
      - time constant fitted to the error against the fixed-load copy in the
        window that ends on the first crest
 
-The figures below come from the runner at each corner, with a header as
-signoff writes it (``python3 benches/buffer_bench.py
-build/benches/buffer_tb.spice --corner C --header H --netlist
-build/spice/out_buffer.spice --vdd V``).
+The figures below come from ``signoff run signoff/gmc_filter.toml``, which runs
+the runner at each corner through the project's own stretch rows ``buffer_*``
+(``build/signoff/gmc_filter/spec/buffer``).
 
 .. list-table::
    :header-rows: 1
@@ -344,29 +346,29 @@ build/spice/out_buffer.spice --vdd V``).
      - settling_error_pct
      - settling_tau_ns
    * - tt
-     - 0.68
+     - 0.75
      - 0.0032
-     - 19.1
+     - 24.7
    * - ss_hot
-     - 0.99
+     - 1.10
      - 0.0036
-     - 26.0
+     - 30.7
    * - ff_cold
-     - 0.48
+     - 0.53
      - 0.0029
-     - 15.8
+     - 20.2
    * - ss_cold
-     - 0.65
+     - 0.67
      - 0.0035
-     - 19.6
+     - 22.7
    * - ff_hot
-     - 0.73
-     - 0.0029
-     - 20.5
+     - 0.89
+     - 0.0030
+     - 26.3
    * - sf_cold
-     - 0.58
+     - 0.60
      - 0.0032
-     - 18.0
+     - 21.6
 
 The held error against the input is the buffer's phase lag at 10 kHz, about
 2 pi times 10 kHz times the loop time constant. Against the fixed-load copy
@@ -378,7 +380,8 @@ first stage meanwhile charges the Miller capacitor, so the error overshoots
 (by 18 % of the step at tt) and returns with the loop time constant. At tt the
 error is below 0.04 mV 1.4 us after the load connects. The fitted
 ``settling_tau_ns`` covers the fast part only and ends where the error
-crosses zero, so it reads 0.70 to 0.84 of the load time constant. The test
+crosses zero, so it reads 0.68 to 0.89 of the load time constant in the
+table above. The test
 that compares the two within 20 % is a listed miss.
 
 The buffer's sampled noise on its load is not computed yet.

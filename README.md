@@ -19,11 +19,12 @@ make         # every layout, netlist and view, from source, into build/
 make test    # unit tests, the layout rule check, then signoff on both configurations
 ```
 
-`make` also writes the gm/ID tables, the OTA's netlist from its template,
-the OTA's bias and Gm target at each corner, and the testbench netlists.
-`make sizing` runs the OTA sizing study and the sizing rules at the six
-corners (about ten minutes on four cores). It is not part of `make test`,
-because one of its rules is still open in `signoff/pending`.
+`make` also writes the gm/ID tables, the netlists of the OTA, its bias cell
+and the output buffer from their templates, the OTA's bias and Gm target at
+each corner, and the testbench netlists. `make sizing` runs the OTA and
+buffer sizing studies, the sizing rules, and the bias cell and supply budget
+at the six corners (about fifteen minutes on four cores). It is not part of
+`make test`, because some of its rules are still open in `signoff/pending`.
 
 `.ci/run` installs the Python packages in `requirements.txt`, checks the
 tools and the kit, and calls `make test`. It ends by printing
