@@ -6,14 +6,13 @@ xschem from xschem/bias_tb.sch. A cell whose mirrors have stopped, as with
 ibias left open, fails here rather than in the figures' limits.
 """
 
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches import ngspice  # noqa: E402
-from benches.ota_bench import BenchError, read  # noqa: E402
+from benches.runner import BenchError, assemble, options, read  # noqa: E402
 
 OUTPUTS = 5
 MIRRORS = ("follower", *(f"itail{k}" for k in range(1, OUTPUTS + 1)))
@@ -22,15 +21,6 @@ FIGURES = (*(f"error_{name}_pct" for name in MIRRORS), "bias_supply_ua", "vcasn_
            *(f"{name}_na" for name in MIRRORS))
 # a mirror this far below its target has lost its bias, so no limit downstream is worth reading
 DEAD_PCT = -50.0
-
-
-def assemble(deck_text, header, netlist, vdd):
-    """The deck to run: title, models, cell, the supply, then the bench."""
-    lines = deck_text.splitlines()
-    if not lines:
-        raise BenchError("the deck is empty")
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", f".param vdd={vdd}", *body, ".end", ""])
 
 
 def check(figures, deck="the deck"):
@@ -49,7 +39,7 @@ def check(figures, deck="the deck"):
 def run(deck, header, netlist, vdd, folder):
     for path, what in ((header, "header"), (netlist, "netlist")):
         read(path, what)
-    text = assemble(read(deck, "deck"), os.path.abspath(header), os.path.abspath(netlist), vdd)
+    text = assemble(read(deck, "deck"), os.path.abspath(header), os.path.abspath(netlist), [f".param vdd={vdd}"])
     os.makedirs(folder, exist_ok=True)
     target = os.path.join(folder, os.path.basename(deck))
     with open(target, "w") as handle:
@@ -58,18 +48,8 @@ def run(deck, header, netlist, vdd, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("deck")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", os.path.join("build", "bias_bench")))
-    args = parser.parse_args(argv)
     try:
-        for name in ("corner", "header", "netlist", "vdd"):
-            if not getattr(args, name):
-                raise BenchError(f"no {name}: give --{name} or run under signoff")
+        args = options(__doc__.splitlines()[0], os.path.join("build", "bias_bench"), argv)
         figures = run(args.deck, args.header, args.netlist, args.vdd, args.folder)
     except (BenchError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -6,13 +6,13 @@ xschem from xschem/buffer_tb.sch, and the held samples of its switched load
 are judged here from the waveforms it writes.
 """
 
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches import held_samples, ngspice  # noqa: E402
+from benches.runner import BenchError, assemble, options, read  # noqa: E402
 from gmc_filter import buffer, sizing  # noqa: E402
 
 WAVEFORMS = "buffer_tran.txt"
@@ -24,33 +24,6 @@ START_S = 10e-6
 STOP_S = 110e-6
 # the connected window that ends on the first crest of the input
 CREST_S = 25e-6
-
-
-class BenchError(Exception):
-    pass
-
-
-def read(path, what):
-    if not os.path.isfile(path):
-        raise BenchError(f"missing {what} {path}")
-    with open(path) as handle:
-        return handle.read()
-
-
-def read_path(path, what):
-    if not os.path.isfile(path):
-        raise BenchError(f"missing {what} {path}")
-    return path
-
-
-def assemble(deck_text, header, netlist, vdd, load):
-    """The deck to run: title, models, cell, the corner's values, then the bench."""
-    lines = deck_text.splitlines()
-    if not lines:
-        raise BenchError("the deck is empty")
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    values = [f".param vdd={vdd}", f".param cload={load:.6g}"]
-    return "\n".join([lines[0], f".include {header}", f".include {netlist}", *values, *body, ".end", ""])
 
 
 def held_figures(path):
@@ -71,8 +44,10 @@ def held_figures(path):
 
 def run(deck, corner, header, netlist, vdd, folder):
     load = buffer.LOAD_F * sizing.MIM_SCALE[sizing.corner_named(corner).get("cap")]
-    text = assemble(read(deck, "deck"), os.path.abspath(read_path(header, "header")),
-                    os.path.abspath(read_path(netlist, "netlist")), vdd, load)
+    for path, what in ((header, "header"), (netlist, "netlist")):
+        read(path, what)
+    text = assemble(read(deck, "deck"), os.path.abspath(header), os.path.abspath(netlist),
+                    [f".param vdd={vdd}", f".param cload={load:.6g}"])
     os.makedirs(folder, exist_ok=True)
     waveforms = os.path.join(folder, WAVEFORMS)
     if os.path.exists(waveforms):
@@ -89,18 +64,8 @@ def run(deck, corner, header, netlist, vdd, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("deck")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", os.path.join("build", "buffer_bench")))
-    args = parser.parse_args(argv)
     try:
-        for name in ("corner", "header", "netlist", "vdd"):
-            if not getattr(args, name):
-                raise BenchError(f"no {name}: give --{name} or run under signoff")
+        args = options(__doc__.splitlines()[0], os.path.join("build", "buffer_bench"), argv)
         figures = run(args.deck, args.corner, args.header, args.netlist, args.vdd, args.folder)
     except (BenchError, held_samples.HeldSampleError, sizing.SizingError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)

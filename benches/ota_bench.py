@@ -6,13 +6,13 @@ schematic. Its line '* tune' is replaced by the shared tuning script, and the
 corner's Gm target and bench biases come from the sizing's corner table.
 """
 
-import argparse
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches import ngspice  # noqa: E402
+from benches.runner import BenchError, options, read  # noqa: E402
 from gmc_filter import sizing  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,17 +21,6 @@ TABLE = os.path.join(ROOT, "build", "sizing", "ota_corners.csv")
 MARKER = "* tune"
 # the tuning stops after a fixed number of steps, so a Gm it cannot reach is caught here
 TUNE_TOLERANCE = 0.01
-
-
-class BenchError(Exception):
-    pass
-
-
-def read(path, what):
-    if not os.path.isfile(path):
-        raise BenchError(f"missing {what} {path}")
-    with open(path) as handle:
-        return handle.read()
 
 
 def assemble(deck_text, tune_text, header, netlist, row, vdd):
@@ -70,19 +59,8 @@ def run(deck, corner, header, netlist, vdd, folder, table=TABLE):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("deck")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--vdd", default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", os.path.join("build", "ota_bench")))
-    parser.add_argument("--table", default=TABLE)
-    args = parser.parse_args(argv)
     try:
-        for name in ("corner", "header", "netlist", "vdd"):
-            if not getattr(args, name):
-                raise BenchError(f"no {name}: give --{name} or run under signoff")
+        args = options(__doc__.splitlines()[0], os.path.join("build", "ota_bench"), argv, extra=(("--table", TABLE),))
         figures = run(args.deck, args.corner, args.header, args.netlist, args.vdd, args.folder, args.table)
     except (BenchError, sizing.SizingError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)

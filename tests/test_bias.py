@@ -1,4 +1,3 @@
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -6,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import bench_runs
+from bench_runs import CORNERS, RUNNER_ENVIRONMENT, header, printed
 from benches import bias_bench, ngspice
 from conftest import ROOT, kit_environment
 from gmc_filter import sizing
@@ -14,12 +15,7 @@ ROOT = Path(ROOT)
 RUNNER = ROOT / "benches" / "bias_bench.py"
 DECK = ROOT / "build" / "benches" / "bias_tb.spice"
 NETLIST = ROOT / "build" / "spice" / "ota_bias.spice"
-CORNERS = {corner["name"]: corner for corner in sizing.corners()}
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 OUTPUTS = [f"itail{k}" for k in range(1, bias_bench.OUTPUTS + 1)]
-
-# The runner imports numpy, whose OpenBLAS otherwise starts a busy thread on every core.
-RUNNER_ENVIRONMENT = kit_environment(OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
 
 MIRROR_LIMIT_PCT = 5.0
 AGREEMENT = 0.05
@@ -29,40 +25,11 @@ AGREEMENT = 0.05
 
 @pytest.fixture(scope="module")
 def built():
-    if DECK.is_file() and NETLIST.is_file():
-        return
-    result = subprocess.run(["make", str(DECK.relative_to(ROOT)), str(NETLIST.relative_to(ROOT))], cwd=ROOT,
-                            env=kit_environment(PYTHON=sys.executable), capture_output=True, text=True)
-    if result.returncode or not (DECK.is_file() and NETLIST.is_file()):
-        pytest.fail(f"make left no bench deck or netlist:\n{result.stderr[-2000:]}")
-
-
-def header(folder, corner):
-    """The models and temperature of one corner, as signoff writes them."""
-    models = Path(kit_environment()["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    path = folder / f"{corner['name']}.lib"
-    path.write_text(f".lib {models / 'cornerMOSlv.lib'} {sizing.LIBRARIES[corner['process']]}\n"
-                    f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}\n"
-                    f".temp {corner['temp']}\n")
-    return path
+    bench_runs.build(DECK, NETLIST)
 
 
 def bench(deck, folder, netlist=NETLIST, corner="tt"):
-    folder.mkdir(parents=True, exist_ok=True)
-    command = [sys.executable, str(RUNNER), str(deck), "--corner", corner,
-               "--header", str(header(folder, CORNERS[corner])), "--netlist", str(netlist),
-               "--vdd", str(CORNERS[corner]["vdd"]), "--folder", str(folder / "run")]
-    return subprocess.run(command, cwd=ROOT, env=RUNNER_ENVIRONMENT, capture_output=True, text=True)
-
-
-def printed(result):
-    assert result.returncode == 0, f"the runner failed:\n{result.stderr}"
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return {name: values[0] for name, values in figures.items() if len(values) == 1}
+    return bench_runs.run(RUNNER, deck, folder, netlist, corner)
 
 
 def cell_alone(folder):
@@ -224,7 +191,7 @@ def test_check_fails_on_figure_printed_twice():
 
 
 def test_assemble_puts_models_and_supply_first():
-    text = bias_bench.assemble("** title\nx1 a b c\n.end\n", "/h.lib", "/n.spice", 1.08)
+    text = bias_bench.assemble("** title\nx1 a b c\n.end\n", "/h.lib", "/n.spice", [".param vdd=1.08"])
     lines = text.splitlines()
     assert lines[:4] == ["** title", ".include /h.lib", ".include /n.spice", ".param vdd=1.08"]
     assert lines.count(".end") == 1 and lines[-1] == ".end"
@@ -232,4 +199,4 @@ def test_assemble_puts_models_and_supply_first():
 
 def test_assemble_fails_on_empty_deck():
     with pytest.raises(bias_bench.BenchError):
-        bias_bench.assemble("", "/h.lib", "/n.spice", 1.2)
+        bias_bench.assemble("", "/h.lib", "/n.spice", [".param vdd=1.2"])

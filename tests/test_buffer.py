@@ -9,20 +9,17 @@ from pathlib import Path
 import jinja2
 import pytest
 
+import bench_runs
+from bench_runs import CORNERS, RUNNER_ENVIRONMENT, header, printed
 from benches import buffer_bench
 from conftest import ROOT, kit_environment
-from gmc_filter import buffer, sizing
+from gmc_filter import buffer
 
 ROOT = Path(ROOT)
 RUNNER = ROOT / "benches" / "buffer_bench.py"
 DECK = ROOT / "build" / "benches" / "buffer_tb.spice"
 NETLIST = ROOT / "build" / "spice" / "out_buffer.spice"
-CORNERS = {corner["name"]: corner for corner in sizing.corners()}
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 PORTS = "inp inn outp outn vbn vcm vdd vss"
-
-# The runner imports numpy, whose OpenBLAS otherwise starts a busy thread on every core.
-RUNNER_ENVIRONMENT = kit_environment(OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
 
 CM_AGREEMENT_MV = 1.0
 TAU_AGREEMENT = 0.20
@@ -32,40 +29,11 @@ TAU_AGREEMENT = 0.20
 
 @pytest.fixture(scope="module")
 def built():
-    if DECK.is_file() and NETLIST.is_file():
-        return
-    result = subprocess.run(["make", str(DECK.relative_to(ROOT)), str(NETLIST.relative_to(ROOT))], cwd=ROOT,
-                            env=kit_environment(PYTHON=sys.executable), capture_output=True, text=True)
-    if result.returncode or not (DECK.is_file() and NETLIST.is_file()):
-        pytest.fail(f"make left no bench deck or netlist:\n{result.stderr[-2000:]}")
-
-
-def header(folder, corner):
-    """The models and temperature of one corner, as signoff writes them."""
-    models = Path(kit_environment()["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    path = folder / f"{corner['name']}.lib"
-    path.write_text(f".lib {models / 'cornerMOSlv.lib'} {sizing.LIBRARIES[corner['process']]}\n"
-                    f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}\n"
-                    f".temp {corner['temp']}\n")
-    return path
+    bench_runs.build(DECK, NETLIST)
 
 
 def bench(deck, folder, netlist=NETLIST, corner="tt"):
-    folder.mkdir(parents=True, exist_ok=True)
-    command = [sys.executable, str(RUNNER), str(deck), "--corner", corner,
-               "--header", str(header(folder, CORNERS[corner])), "--netlist", str(netlist),
-               "--vdd", str(CORNERS[corner]["vdd"]), "--folder", str(folder / "run")]
-    return subprocess.run(command, cwd=ROOT, env=RUNNER_ENVIRONMENT, capture_output=True, text=True)
-
-
-def printed(result):
-    assert result.returncode == 0, f"the runner failed:\n{result.stderr}"
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
-    return {name: values[0] for name, values in figures.items() if len(values) == 1}
+    return bench_runs.run(RUNNER, deck, folder, netlist, corner)
 
 
 def operating_point(folder):
@@ -189,7 +157,7 @@ def test_held_figures_fail_on_missing_file(tmp_path):
 
 
 def test_assemble_puts_models_and_values_first():
-    text = buffer_bench.assemble("** title\nx1 a b c\n.end\n", "/h.lib", "/n.spice", 1.08, 0.55e-12)
+    text = buffer_bench.assemble("** title\nx1 a b c\n.end\n", "/h.lib", "/n.spice", [".param vdd=1.08", ".param cload=5.5e-13"])
     lines = text.splitlines()
     assert lines[:5] == ["** title", ".include /h.lib", ".include /n.spice", ".param vdd=1.08", ".param cload=5.5e-13"]
     assert lines.count(".end") == 1 and lines[-1] == ".end"
@@ -197,7 +165,7 @@ def test_assemble_puts_models_and_values_first():
 
 def test_assemble_fails_on_empty_deck():
     with pytest.raises(buffer_bench.BenchError):
-        buffer_bench.assemble("", "/h.lib", "/n.spice", 1.2, 0.5e-12)
+        buffer_bench.assemble("", "/h.lib", "/n.spice", [".param vdd=1.2"])
 
 
 # netlist

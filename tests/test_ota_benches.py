@@ -1,5 +1,4 @@
 import math
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,6 +8,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
+from bench_runs import FIGURE, RUNNER_ENVIRONMENT, header
 from benches import ngspice
 from conftest import ROOT, kit_environment
 from gmc_filter import sizing
@@ -26,11 +26,8 @@ SYNTHETIC = ROOT / "tests" / "cases" / "synthetic_ota.spice"
 SYNTHETIC_TABLE = ROOT / "tests" / "cases" / "synthetic_ota_corners.csv"
 PORTS = "in1p in1n in2p in2n outp outn itail vbp vcasn vcasp vcm vdd vss"
 CORNERS = {corner["name"]: corner for corner in sizing.corners()}
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 WORKERS = 2
 
-# The runner imports numpy, whose OpenBLAS otherwise starts a busy thread on every core.
-RUNNER_ENVIRONMENT = kit_environment(OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
 
 # synthetic OTA beyond the table's columns
 CUBIC = -5e-8
@@ -65,16 +62,6 @@ def real_ota(decks):
 
 
 # runs
-
-def header(folder, corner):
-    """The models and temperature of one corner, as signoff writes them."""
-    models = Path(kit_environment()["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    path = folder / f"{corner['name']}.lib"
-    path.write_text(f".lib {models / 'cornerMOSlv.lib'} {sizing.LIBRARIES[corner['process']]}\n"
-                    f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}\n"
-                    f".temp {corner['temp']}\n")
-    return path
-
 
 def bench(deck, corner, netlist, folder, table=TABLE):
     folder.mkdir(parents=True, exist_ok=True)
