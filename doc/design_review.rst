@@ -563,3 +563,81 @@ sigma of 4.3 mV over the 30 seeds (worst -9.8 mV, against the 15 mV window
 of the start-up row), a Gm sigma of 2.35 % per input with the ripple of
 300 drawn ladders at most 0.65 dB, and the output conductance rising only
 from 7.66 to 8.10 nS at ss_hot with the outputs 80 mV off vcm.
+
+Review of the bias cell
+-----------------------
+
+Before the bias cell went into the plan, a fresh review saw only the plan,
+the specification and a description of the cell. The cell it ran was an
+earlier rendering with a single 2/5 um reference device. Its runs are not
+kept in the project, so the figures below cannot be rerun from here. No row
+is fixed yet, and each one stands under ``design:sizing`` in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - BC-1
+     - The vcasp amplifier, a five-transistor stage with 21 to 31 dB of
+       loop gain and its drains 0.1 to 0.33 V apart, leaves the replica's
+       cascode source 3 to 7 mV above the midpoint. At ff_hot an ideal
+       vcasp gives 51.7 mV on the PMOS half, and the cell gives 45.0 mV.
+     - Breaks the 50 mV stack rule at ff_hot
+     - An amplifier of about 60 dB with balanced drains. Not done yet.
+     - ``python3 -m gmc_filter.sizing bias`` prints the least margin
+       (44 mV at ss_hot, 45 mV at ff_hot).
+   * - BC-2
+     - The vcasn divider puts its target 17 mV above the midpoint where
+       about 34 mV is needed at ss_hot, and the replica cascode's drain sits
+       at 0.59 V, not at vcm. An ideal vcasn gives 56.4 mV at ss_hot, and
+       the cell leaves the pair 45.4 mV.
+     - Breaks the 50 mV stack rule at ss_hot
+     - A target built from replicas at the OTA's current densities, with
+       the replica cascode's drain held at vcm. Not done yet.
+     - The same run of the sizing.
+   * - BC-3
+     - Mismatch of the followers and the amplifier pair gives about 5.7 mV
+       of sigma on the vcasp target by hand, and 4.3 mV over 10 seeds at
+       ss_hot and ff_hot. The least margin over five OTAs then falls to
+       28 to 37 mV at ff_hot, against windows of 1 to 2 mV.
+     - Mismatch hazard that the tt-only Monte Carlo cannot see
+     - Longer followers, and a stack sized for 50 mV plus 3 sigma of bias
+       error. Not done yet.
+     - None in the project yet.
+   * - BC-4
+     - The window table of the OTA note could not be reproduced at the
+       reviewer's own Gm target (150 nA/V, not the sizing's).
+     - The premise depends on the Gm target
+     - The OTA note names its targets in its corner table. Our own runs
+       reproduce the table at those targets.
+     - ``python3 -m gmc_filter.sizing check``.
+   * - BC-5
+     - The dividers take DC current from vcm: up to 13 nA at the CI
+       corners and 114 nA at ff, 125 C and 1.32 V (outside the CI corners).
+       Benches with an ideal vcm never see it.
+     - New interface requirement on the user's reference
+     - Buffer vcm inside the cell, or state the sink current under the
+       ports. The bias note states it, the ports table does not yet.
+     - None in the project yet.
+   * - BC-6
+     - At ss_cold the dividers run at about 1.5 pA, and 1 pA of extra
+       leakage moves vcasp by 7.8 mV and vcasn by 9.5 mV. A power-up
+       transient settles 12 to 17 mV away from the operating point.
+     - Leakage and verification hazard. No rule fails at ss_cold,
+       where the windows are 59 and 87 mV
+     - Dividers at 10 nA or more from a buffered vcm. Not done yet.
+     - None in the project yet.
+   * - BC-7
+     - In the reviewer's rendering the cell drew 3.4 to 6.1 uA, and the ibias
+       copies ran 16 to 43 % high.
+     - Supply budget only
+     - The reference and its copies are now six fingers in series. The
+       copies run -2.0 to +5.5 % from target, and the cell draws 2.82 to
+       4.77 uA.
+     - ``python3 -m gmc_filter.sizing budget``.
