@@ -15,8 +15,9 @@ Circuit
 series. Every copy of it is the same composite device, so that the lower
 fingers of each copy sit at the reference's drain voltage. A single 2/5 um
 device as reference and copy ran 15 to 45 % high at the copies' drain
-voltages, two fingers 6 to 19 % and four 3 to 9 % (runs of
-``python3 -m gmc_filter.sizing bias`` while the cell was sized). Two copies
+voltages, two fingers 6 to 19 % and four 3 to 9 %. Those figures come from
+runs of ``python3 -m gmc_filter.sizing bias`` on the earlier sizes while the
+cell was sized, and the earlier sizes are not kept. Two copies
 feed the PMOS diode that makes ``vbp``, the gate of the followers' 200 nA
 sources, and the others bias the two servo amplifiers and their level
 shifters. The buffers' ``vbn`` is the reference's gate.
@@ -31,8 +32,10 @@ The cascode gates are the hard part. With the outputs at vcm, the OTA's
 stack at 1.08 V and 125 C keeps 50 mV above vdss on every device only within
 1 to 2 mV of the gate voltages that share the room evenly (the OTA note,
 section Chosen design), and those voltages move by 0.2 V over the corners.
-No diode-stack generator we tried came within 20 mV of them at every corner,
-so both gates are servoed on replicas:
+Short probes of diode-stack generators (one or two diodes of several sizes fed
+by a copy of the tail current, and a follower from vcm under a cascode
+replica) missed the centred gates by 20 to 300 mV at some corner. The probe
+decks are not kept. Both gates are therefore servoed on replicas:
 
 - ``vcasp``. Two equal PMOS diodes, each in its own n-well tied to its
   source, divide vdd to vcm and give ym, the midpoint. A replica column
@@ -50,10 +53,12 @@ so both gates are servoed on replicas:
   puts the pair drain at xr, and an amplifier drives ``vcasn`` until xr
   equals xm.
 
-Both dividers take DC current from the ``vcm`` port: up to 16 nA flows from
-vdd into vcm through the PMOS divider at ff_hot, and up to 4 nA from vcm into
-the replica through the NMOS divider. The source of vcm must therefore sink
-about 20 nA, beside the gate leakage of the OTAs.
+Both dividers take DC current from the ``vcm`` port. Current flows from vdd
+into vcm through the PMOS divider, and from vcm into the replica through the
+NMOS divider. The design review (row BC-5) read a net 13 nA into vcm at
+ff_cold and 11 nA at ff_hot, and 114 nA at ff, 125 C and 1.32 V, outside the
+CI corners. The source of vcm must sink that current, beside the gate leakage
+of the OTAs. This is not yet in the ports table of the filter.
 
 .. list-table::
    :header-rows: 1
@@ -145,13 +150,15 @@ the replica columns follow the OTA's tail within 0.7 %. The follower sources
 run 1.4 to 5.6 % above 200 nA, which misses the 5 % rule at ff_cold and
 ff_hot. With the servoed gates, the stack keeps 44 mV at ss_hot and 45 mV at
 ff_hot against the 50 mV rule. The remaining error is about 5 mV of
-systematic offset in the ``vcasp`` amplifier, and the amplifiers' mismatch
-(a few mV of sigma) will add to it. Both misses stand under
+systematic offset in the ``vcasp`` amplifier and a vcasn target below
+centre, and the amplifiers' mismatch (4.3 mV of sigma over 10 seeds in the
+design review, row BC-3) adds to it. Both misses stand under
 ``design:sizing`` in ``signoff/pending``.
 
 Note that inside the OTA the tail diode sits at only 60 mV at ff_hot, where
 the tail current is 1.4 times the ``itail`` current because the diode is not
-saturated. The tuning hides this, because it sets Gm and not the current,
+saturated. These two figures come from one operating point of the prototype
+cell with one OTA, whose deck is not kept. The tuning hides this, because it sets Gm and not the current,
 and the replica columns copy the tail through the same kind of diode.
 
 Tuning range

@@ -570,8 +570,9 @@ Review of the bias cell
 Before the bias cell went into the plan, a fresh review saw only the plan,
 the specification and a description of the cell. The cell it ran was an
 earlier rendering with a single 2/5 um reference device. Its runs are not
-kept in the project, so the figures below cannot be rerun from here. No row
-is fixed yet, and each one stands under ``design:sizing`` in
+kept in the project, so the figures below cannot be rerun from here. BC-7
+was answered by the composite reference, and BC-4 by the targets of the OTA
+note. The other rows are not fixed and stand under ``design:sizing`` in
 ``signoff/pending``.
 
 .. list-table::
@@ -603,7 +604,8 @@ is fixed yet, and each one stands under ``design:sizing`` in
      - The same run of the sizing.
    * - BC-3
      - Mismatch of the followers and the amplifier pair gives about 5.7 mV
-       of sigma on the vcasp target by hand, and 4.3 mV over 10 seeds at
+       of sigma on the vcasp target from the Pelgrom sigmas of those devices,
+       and 4.3 mV over 10 seeds at
        ss_hot and ff_hot. The least margin over five OTAs then falls to
        28 to 37 mV at ff_hot, against windows of 1 to 2 mV.
      - Mismatch hazard that the tt-only Monte Carlo cannot see

@@ -1,3 +1,4 @@
+import os
 import re
 import shutil
 
@@ -88,7 +89,7 @@ def bias_row(ota, bias):
 
 def test_budget_adds_five_otas_the_bias_cell_and_the_buffers():
     table = sizing.budget({"tt": bias_row(5e-6, 3e-6)}, {"tt": buffer_row(2e-6)}, {"tt": corner_row()})
-    # five OTAs at 5 uA, 3 uA of bias and 2 uA of buffers, by hand
+    # 5 x 5 uA of OTAs, 3 uA of bias and 2 uA of buffers
     assert table["tt"]["total_a"] == pytest.approx(30e-6)
     assert table["tt"]["buffer_loss"] == pytest.approx(1e-11 / 1.2e-7)
     assert table["tt"]["buffer_tau_s"] == pytest.approx(3e-8)
@@ -139,7 +140,7 @@ def test_bias_target_of_zero_fails(tmp_path, monkeypatch):
 def tt_run(tmp_path_factory):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    rows = sizing.read_table(str(sizing.os.path.join(sizing.ROOT, "build", "sizing", "ota_corners.csv")))
+    rows = sizing.read_table(os.path.join(sizing.ROOT, "build", "sizing", "ota_corners.csv"))
     folder = tmp_path_factory.mktemp("bias_tt")
     with pytest.MonkeyPatch.context() as patch:
         for key, value in kit_environment().items():
