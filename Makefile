@@ -20,7 +20,8 @@ generator = $(or $(GENERATOR_$(1)),$(1))
 params = $(if $(PARAMS_$(1)),'$(PARAMS_$(1))')
 
 GDS := $(PRIMITIVES:%=build/gds/%.gds)
-SPICE := $(PRIMITIVES:%=build/spice/%.spice) build/spice/ota.spice build/spice/ota_bias.spice build/spice/out_buffer.spice
+SPICE := $(PRIMITIVES:%=build/spice/%.spice) build/spice/ota.spice build/spice/ota_bias.spice build/spice/out_buffer.spice \
+  build/spice/gmc_filter.spice
 TABLES := build/gmid/nmos.csv build/gmid/pmos.csv
 
 .PHONY: all layouts netlists tables corners kit test unit check-layout sizing signoff clean
@@ -61,21 +62,37 @@ build/spice/%.spice: $(LIBRARY)
 	@mkdir -p $(@D)
 	$(PYTHON) -m sg13g2_primitives.schematic $(call generator,$*) $(call params,$*) > $@
 
-# OTA testbench decks, netlisted from their schematics by xschem without a display
-BENCHES := build/benches/ota_gm_vd_tb.spice build/benches/ota_integrator_tb.spice build/benches/ota_ac_tb.spice build/benches/buffer_tb.spice build/benches/bias_tb.spice
+# Testbench decks, netlisted from their schematics by xschem without a display
+BENCHES := build/benches/ota_gm_vd_tb.spice build/benches/ota_integrator_tb.spice build/benches/ota_ac_tb.spice build/benches/buffer_tb.spice build/benches/bias_tb.spice \
+  build/benches/gmc_filter_response_tb.spice build/benches/gmc_filter_tuning_sweep_tb.spice
 
 .PHONY: benches
 benches: $(BENCHES)
 
 # xschem keeps a folder under HOME and fails when HOME is unset or missing, so it is given its own in build/.
 # A missing symbol leaves only a comment in the netlist and exit status 0, so the rule looks for that comment.
+XSCHEM = HOME=$(abspath build/xschem) xschem -n -s -q -x --rcfile xschem/xschemrc
+
 build/benches/%.spice: xschem/%.sch xschem/ota.sym xschem/xschemrc
 	@mkdir -p $(@D) build/xschem
-	HOME=$(abspath build/xschem) xschem -n -s -q -x --rcfile xschem/xschemrc -o $(@D) -N $(@F) $<
+	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@! grep 'IS MISSING' $@
 
 build/benches/buffer_tb.spice: xschem/out_buffer.sym
 build/benches/bias_tb.spice: xschem/ota_bias.sym
+build/benches/gmc_filter_response_tb.spice build/benches/gmc_filter_tuning_sweep_tb.spice: xschem/gmc_filter.sym
+
+# The filter's schematic is netlisted as its own .subckt, then joined with the cells it instantiates
+# and the capacitor array at the sizing's unit cell.
+build/schematic/gmc_filter.spice: xschem/gmc_filter.sch xschem/ota.sym xschem/ota_bias.sym xschem/out_buffer.sym \
+  xschem/cap_array.sym xschem/xschemrc
+	@mkdir -p $(@D) build/xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) -N $(@F) $<
+	@! grep 'IS MISSING' $@
+
+FILTER_CELLS := build/spice/ota.spice build/spice/ota_bias.spice build/spice/out_buffer.spice
+build/spice/gmc_filter.spice: build/schematic/gmc_filter.spice $(FILTER_CELLS) gmc_filter/netlist.py gmc_filter/sizing.py $(LIBRARY)
+	$(PYTHON) -m gmc_filter.netlist build/schematic/gmc_filter.spice $(FILTER_CELLS) --out $@
 
 # gm/ID tables of both devices at the six corners, written together by one run
 $(TABLES) &: gmc_filter/gmid.py signoff/gmc_filter.limits.toml | kit

@@ -1,0 +1,165 @@
+"""Run a filter testbench at one corner: python3 benches/filter_bench.py DECK [--corner C --header H --netlist N --vdd V]
+
+signoff calls it once a corner and sample with SIGNOFF_CORNER, SIGNOFF_HEADER,
+SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR set. The deck's marker lines
+('* tune', '* check', '* watch', '* edge') are replaced by the shared control
+scripts in benches/. A ladder node pair whose common mode the script finds off
+vcm is given a .nodeset at vcm and the deck runs again; a point that stays off
+fails the run.
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+from benches import ngspice  # noqa: E402
+from benches.runner import BenchError, assemble, options, read  # noqa: E402
+from gmc_filter import sizing  # noqa: E402
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+MARKERS = {"* tune": "filter_tune.ctl", "* check": "filter_check.ctl", "* watch": "filter_watch.ctl",
+           "* edge": "filter_edge.ctl"}
+NODES = ("v1", "vl", "v3")
+CM_WINDOW_MV = 15.0
+EDGE_TARGET_HZ = 30e3
+VTUNE_MAX_V = 1.2
+
+# the figures each bench must print, by the deck's name
+FIGURES = {
+    "gmc_filter_response_tb": ("vtune_v", "edge_error_pct", "ripple_db", "attenuation_100k_db",
+                               "supply_current_ua", "offset_mv", "psrr_db"),
+    "gmc_filter_tuning_sweep_tb": ("tune_low_khz", "tune_high_khz"),
+}
+
+
+def expand(text, depth=0):
+    """The deck with every marker line replaced by its script, which may hold markers itself."""
+    if depth > len(MARKERS):
+        raise BenchError("the control scripts refer to each other in a loop")
+    lines = []
+    for line in text.splitlines():
+        name = MARKERS.get(line.strip())
+        if name:
+            lines.append(expand(read(os.path.join(HERE, name), "control script"), depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def nodeset(nodes, vcm=sizing.VCM):
+    return ".nodeset " + " ".join(f"v(xdut.{node}{side})={vcm:g}" for node in nodes for side in "pn")
+
+
+def worst_cm(figures, deck="the deck"):
+    """The largest distance from vcm that each node pair's common mode reached over the run, in mV."""
+    worst = {}
+    for node in NODES:
+        values = [value for name, value in figures if name == f"node_cm_{node}_mv"]
+        if not values:
+            raise BenchError(f"{deck} printed no node_cm_{node}_mv, so its operating point was never checked")
+        worst[node] = max(values)
+    return worst
+
+
+def simulate(text, folder, name):
+    os.makedirs(folder, exist_ok=True)
+    target = os.path.join(folder, name)
+    with open(target, "w") as handle:
+        handle.write(text)
+    return ngspice.run_all(target, folder)
+
+
+def check_deck(body):
+    """The bench's circuit with the checked operating point as its only control script."""
+    circuit = body.split("\n.control", 1)[0]
+    if circuit == body:
+        raise BenchError("the deck has no .control block")
+    return "\n".join([circuit, ".control", expand("* check"), ".endc", ".end"])
+
+
+def starting_point(path):
+    """The node voltages that wrnodev wrote, as .nodeset lines."""
+    lines = [line.replace(".ic ", ".nodeset ", 1) for line in read(path, "checked operating point").splitlines()
+             if line.startswith(".ic ")]
+    if not lines:
+        raise BenchError(f"{path} holds no node voltage")
+    return "\n".join(lines) + "\n"
+
+
+def checked(text, folder, name, deck):
+    figures = simulate(text, folder, name)
+    worst = worst_cm(figures, deck)
+    return [node for node in NODES if worst[node] > CM_WINDOW_MV], worst
+
+
+def run(deck, header, netlist, vdd, folder):
+    """Figures of the deck, with the nodes that needed a .nodeset; a hung point raises BenchError.
+
+    The checked operating point is solved in a run of its own. Its solution becomes the .nodeset of the
+    bench's run, which starts every op from a healthy point and solves it in a tenth of the time.
+    """
+    for path, what in ((header, "header"), (netlist, "netlist")):
+        read(path, what)
+    name = os.path.basename(deck)
+    values = [f".param vdd={vdd}",
+              f".csparam cm_window_mv={CM_WINDOW_MV:g} edge_target_hz={EDGE_TARGET_HZ:g} vtune_max={VTUNE_MAX_V:g}"]
+    body = expand(read(deck, "deck"))
+    check = check_deck(body)
+
+    start = os.path.join(folder, "check")
+    off, _ = checked(assemble(check, os.path.abspath(header), os.path.abspath(netlist), values), start, name, deck)
+    retried = off
+    if off:
+        start = os.path.join(folder, "nodeset")
+        text = assemble(check, os.path.abspath(header), os.path.abspath(netlist), values + [nodeset(off)])
+        still, worst = checked(text, start, name, deck)
+        if still:
+            found = ", ".join(f"{node} {worst[node]:.1f} mV" for node in still)
+            raise BenchError(f"hung operating point: with .nodeset at vcm on {', '.join(off)}, the common mode is "
+                             f"still off vcm by {found} (limit {CM_WINDOW_MV:g} mV)")
+    guess = os.path.join(folder, "start.nodeset")
+    with open(guess, "w") as handle:
+        handle.write(starting_point(os.path.join(start, "start.ic")))
+
+    text = assemble(body, os.path.abspath(header), os.path.abspath(netlist), values + [f".include {guess}"])
+    figures = simulate(text, os.path.join(folder, "bench"), name)
+    worst = worst_cm(figures, deck)
+    left = [f"{node} {worst[node]:.1f} mV" for node in NODES if worst[node] > CM_WINDOW_MV]
+    if left:
+        raise BenchError(f"an operating point of the bench left vcm by {', '.join(left)} "
+                         f"(limit {CM_WINDOW_MV:g} mV), although its checked start was healthy")
+    return figures, retried
+
+
+def report(figures, deck):
+    """One line a figure: the last value printed under each name, and the worst of the node checks."""
+    key = os.path.splitext(os.path.basename(deck))[0]
+    if key not in FIGURES:
+        raise BenchError(f"{deck} is not a filter bench that this runner knows ({', '.join(FIGURES)})")
+    last = dict(figures)
+    missing = [name for name in FIGURES[key] if name not in last]
+    if missing:
+        raise BenchError(f"{deck} printed no {', '.join(missing)}")
+    worst = worst_cm(figures, deck)
+    for node in NODES:
+        last[f"node_cm_{node}_mv"] = worst[node]
+    return last
+
+
+def main(argv=None):
+    try:
+        args = options(__doc__.splitlines()[0], os.path.join("build", "filter_bench"), argv)
+        figures, retried = run(args.deck, args.header, args.netlist, args.vdd, args.folder)
+        result = report(figures, args.deck)
+    except (BenchError, ngspice.SimulationError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    result["nodeset_pairs"] = len(retried)
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Filter response testbench: differential input, 0.5 pF on each output} -760 -540 0 0 0.6 0.6 {}
+C {devices/vsource.sym} -700 -400 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
+C {devices/lab_pin.sym} -700 -430 0 0 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -700 -370 0 0 {name=l2 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -580 -400 0 0 {name=Vss value=0 savecurrent=false}
+C {devices/lab_pin.sym} -580 -430 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -580 -370 0 0 {name=l4 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -460 -400 0 0 {name=Vcm value=0.7 savecurrent=false}
+C {devices/lab_pin.sym} -460 -430 0 0 {name=l5 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} -460 -370 0 0 {name=l6 sig_type=std_logic lab=0}
+C {devices/vsource.sym} -340 -400 0 0 {name=Vtune value=0.6 savecurrent=false}
+C {devices/lab_pin.sym} -340 -430 0 0 {name=l7 sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} -340 -370 0 0 {name=l8 sig_type=std_logic lab=0}
+C {devices/isource.sym} -220 -400 0 0 {name=Ibias value="\{ibias_a\}"}
+C {devices/lab_pin.sym} -220 -430 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -220 -370 0 0 {name=l10 sig_type=std_logic lab=ibias}
+C {devices/vsource.sym} -100 -400 0 0 {name=Vinp value="dc 0 ac 0.5" savecurrent=false}
+C {devices/lab_pin.sym} -100 -430 0 0 {name=l11 sig_type=std_logic lab=vinp}
+C {devices/lab_pin.sym} -100 -370 0 0 {name=l12 sig_type=std_logic lab=vcm}
+C {devices/vsource.sym} 20 -400 0 0 {name=Vinn value="dc 0 ac 0.5 180" savecurrent=false}
+C {devices/lab_pin.sym} 20 -430 0 0 {name=l13 sig_type=std_logic lab=vinn}
+C {devices/lab_pin.sym} 20 -370 0 0 {name=l14 sig_type=std_logic lab=vcm}
+C {gmc_filter.sym} -400 0 0 0 {name=xdut}
+C {devices/lab_pin.sym} -540 -60 0 0 {name=l15 sig_type=std_logic lab=vinp}
+C {devices/lab_pin.sym} -540 -40 0 0 {name=l16 sig_type=std_logic lab=vinn}
+C {devices/lab_pin.sym} -260 -20 0 1 {name=l17 sig_type=std_logic lab=voutp}
+C {devices/lab_pin.sym} -260 20 0 1 {name=l18 sig_type=std_logic lab=voutn}
+C {devices/lab_pin.sym} -540 20 0 0 {name=l19 sig_type=std_logic lab=vtune}
+C {devices/lab_pin.sym} -540 40 0 0 {name=l20 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} -540 60 0 0 {name=l21 sig_type=std_logic lab=ibias}
+C {devices/lab_pin.sym} -400 -100 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -400 100 3 0 {name=l23 sig_type=std_logic lab=vss}
+C {devices/capa.sym} -100 0 0 0 {name=Cloadp
+m=1
+value=0.5p}
+C {devices/lab_pin.sym} -100 -30 0 0 {name=l24 sig_type=std_logic lab=voutp}
+C {devices/lab_pin.sym} -100 30 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {devices/capa.sym} 0 0 0 0 {name=Cloadn
+m=1
+value=0.5p}
+C {devices/lab_pin.sym} 0 -30 0 0 {name=l26 sig_type=std_logic lab=voutn}
+C {devices/lab_pin.sym} 0 30 0 0 {name=l27 sig_type=std_logic lab=vss}
+C {devices/code_shown.sym} -760 200 0 0 {name=control only_toplevel=false value=".param ibias_a=100n
+.control
+* tune
+
+* response at the tuned vtune
+ac dec 200 1 200k
+let gain_db = db(v(voutp) - v(voutn))
+let floor = gain_db[0] - 0.5
+* edge
+let edge_error_pct = (edge_hz / edge_target_hz - 1) * 100
+meas ac band_max max gain_db from=1 to=$&edge_hz
+meas ac band_min min gain_db from=1 to=$&edge_hz
+let ripple_db = band_max - band_min
+if band_min gt floor
+  let ripple_db = band_max - floor
+end
+meas ac gain_100k_db find gain_db at=100k
+let attenuation_100k_db = gain_db[0] - gain_100k_db
+let vtune_v = $tuned_vtune
+print vtune_v edge_error_pct ripple_db attenuation_100k_db
+
+* supply current and offset with the inputs at vcm
+op
+* watch
+let supply_current_ua = -i(vdd) * 1e6
+let offset_mv = (v(voutp) - v(voutn)) * 1000
+print supply_current_ua offset_mv
+
+* PSRR at 1 kHz: differential gain over the gain from vdd
+ac lin 1 1k 1k
+let signal = abs(v(voutp) - v(voutn))
+set signal = \"$&signal\"
+alter @vinp[acmag] = 0
+alter @vinn[acmag] = 0
+alter @vdd[acmag] = 1
+ac lin 1 1k 1k
+let coupled = abs(v(voutp) - v(voutn))
+* a perfectly symmetric netlist couples nothing, so the coupling is floored at 1e-15 (300 dB)
+if coupled lt 1e-15
+  let coupled = 1e-15
+end
+let psrr_db = db($signal / coupled)
+print psrr_db
+.endc"}
