@@ -2,10 +2,11 @@
 
 signoff calls it once a corner and sample with SIGNOFF_CORNER, SIGNOFF_HEADER,
 SIGNOFF_NETLIST, SIGNOFF_VDD and SIGNOFF_DIR set. The deck's marker lines
-('* tune', '* check', '* watch', '* edge') are replaced by the shared control
-scripts in benches/. A ladder node pair whose common mode the script finds off
-vcm is given a .nodeset at vcm and the deck runs again; a point that stays off
-fails the run.
+('* tune', '* watch', '* edge') are replaced by the shared control scripts in
+benches/. Before the deck runs, its circuit is solved once at mid-range vtune
+('* check'). A ladder node pair whose common mode sits more than 15 mV off vcm
+there is given a .nodeset at vcm and solved again, and a point that stays off
+fails the run, as does a tuned point that is off.
 """
 
 import os
@@ -31,6 +32,9 @@ FIGURES = {
                                "supply_current_ua", "offset_mv", "psrr_db"),
     "gmc_filter_tuning_sweep_tb": ("tune_low_khz", "tune_high_khz"),
 }
+# Benches whose last op is the tuned point, where the rows are read. Between the checked start and that op,
+# the bisection and the sweep visit vtune far from the tuned point, where the common mode may drift.
+TUNED = ("gmc_filter_response_tb",)
 
 
 def expand(text, depth=0):
@@ -51,15 +55,26 @@ def nodeset(nodes, vcm=sizing.VCM):
     return ".nodeset " + " ".join(f"v(xdut.{node}{side})={vcm:g}" for node in nodes for side in "pn")
 
 
+def node_checks(figures, deck="the deck"):
+    """{node: [distance of its common mode from vcm at each op, in mV]}."""
+    checks = {}
+    for node in NODES:
+        checks[node] = [value for name, value in figures if name == f"node_cm_{node}_mv"]
+        if not checks[node]:
+            raise BenchError(f"{deck} printed no node_cm_{node}_mv, so its operating point was never checked")
+    if len({len(values) for values in checks.values()}) != 1:
+        raise BenchError(f"{deck} checked the node pairs a different number of times")
+    return checks
+
+
 def worst_cm(figures, deck="the deck"):
     """The largest distance from vcm that each node pair's common mode reached over the run, in mV."""
-    worst = {}
-    for node in NODES:
-        values = [value for name, value in figures if name == f"node_cm_{node}_mv"]
-        if not values:
-            raise BenchError(f"{deck} printed no node_cm_{node}_mv, so its operating point was never checked")
-        worst[node] = max(values)
-    return worst
+    return {node: max(values) for node, values in node_checks(figures, deck).items()}
+
+
+def last_cm(figures, deck="the deck"):
+    """Each node pair's distance from vcm at the last op of the run, in mV."""
+    return {node: values[-1] for node, values in node_checks(figures, deck).items()}
 
 
 def simulate(text, folder, name):
@@ -116,24 +131,24 @@ def run(deck, header, netlist, vdd, folder):
         still, worst = checked(text, start, name, deck)
         if still:
             found = ", ".join(f"{node} {worst[node]:.1f} mV" for node in still)
-            raise BenchError(f"hung operating point: with .nodeset at vcm on {', '.join(off)}, the common mode is "
-                             f"still off vcm by {found} (limit {CM_WINDOW_MV:g} mV)")
+            raise BenchError(f"operating point off vcm, hung or latched: with .nodeset at vcm on {', '.join(off)}, "
+                             f"the common mode is still off vcm by {found} (limit {CM_WINDOW_MV:g} mV)")
     guess = os.path.join(folder, "start.nodeset")
     with open(guess, "w") as handle:
         handle.write(starting_point(os.path.join(start, "start.ic")))
 
     text = assemble(body, os.path.abspath(header), os.path.abspath(netlist), values + [f".include {guess}"])
     figures = simulate(text, os.path.join(folder, "bench"), name)
-    worst = worst_cm(figures, deck)
-    left = [f"{node} {worst[node]:.1f} mV" for node in NODES if worst[node] > CM_WINDOW_MV]
-    if left:
-        raise BenchError(f"an operating point of the bench left vcm by {', '.join(left)} "
-                         f"(limit {CM_WINDOW_MV:g} mV), although its checked start was healthy")
+    last = last_cm(figures, deck)
+    left = [f"{node} {last[node]:.1f} mV" for node in NODES if last[node] > CM_WINDOW_MV]
+    if os.path.splitext(name)[0] in TUNED and left:
+        raise BenchError(f"at the tuned operating point the common mode is off vcm by {', '.join(left)} "
+                         f"(limit {CM_WINDOW_MV:g} mV)")
     return figures, retried
 
 
 def report(figures, deck):
-    """One line a figure: the last value printed under each name, and the worst of the node checks."""
+    """One line a figure: the last value printed under each name, the node checks of the last op and their worst."""
     key = os.path.splitext(os.path.basename(deck))[0]
     if key not in FIGURES:
         raise BenchError(f"{deck} is not a filter bench that this runner knows ({', '.join(FIGURES)})")
@@ -141,9 +156,9 @@ def report(figures, deck):
     missing = [name for name in FIGURES[key] if name not in last]
     if missing:
         raise BenchError(f"{deck} printed no {', '.join(missing)}")
-    worst = worst_cm(figures, deck)
-    for node in NODES:
-        last[f"node_cm_{node}_mv"] = worst[node]
+    for node, value in last_cm(figures, deck).items():
+        last[f"node_cm_{node}_mv"] = value
+    last["node_cm_worst_mv"] = max(worst_cm(figures, deck).values())
     return last
 
 

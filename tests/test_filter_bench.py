@@ -122,7 +122,7 @@ def test_point_that_stays_hung_fails_the_bench(decks, tmp_path):
     assert stuck.read_text() != text
     result = run(RUNNER, decks[0], tmp_path, stuck)
     assert result.returncode != 0
-    assert "hung operating point" in result.stderr
+    assert "operating point off vcm" in result.stderr
 
 
 # garbled inputs
@@ -154,11 +154,19 @@ def test_unknown_deck_and_missing_figure_fail():
         filter_bench.report(figures, "gmc_filter_tuning_sweep_tb.spice")
 
 
-def test_worst_node_check_is_the_largest_either_way():
+def test_worst_and_last_node_checks_either_way():
     first = [("node_cm_v1_mv", 20.0), ("node_cm_v1_mv", 1.0)]
-    others = [(f"node_cm_{node}_mv", 0.0) for node in ("vl", "v3")]
+    others = [(f"node_cm_{node}_mv", 0.0) for node in ("vl", "v3")] * 2
     assert filter_bench.worst_cm(first + others)["v1"] == 20.0
     assert filter_bench.worst_cm(first[::-1] + others)["v1"] == 20.0
+    assert filter_bench.last_cm(first + others)["v1"] == 1.0
+    assert filter_bench.last_cm(first[::-1] + others)["v1"] == 20.0
+
+
+def test_uneven_node_checks_fail():
+    with pytest.raises(BenchError, match="different number"):
+        filter_bench.node_checks([("node_cm_v1_mv", 1.0), ("node_cm_v1_mv", 1.0), ("node_cm_vl_mv", 1.0),
+                                  ("node_cm_v3_mv", 1.0)])
 
 
 def test_markers_that_loop_fail(monkeypatch, tmp_path):
@@ -167,3 +175,23 @@ def test_markers_that_loop_fail(monkeypatch, tmp_path):
     monkeypatch.setattr(filter_bench, "MARKERS", {"* tune": "a.ctl"})
     with pytest.raises(BenchError, match="loop"):
         filter_bench.expand("* tune\n")
+
+
+# common mode away from the checked start
+
+def test_drift_far_from_the_tuned_point_does_not_fail(decks, tmp_path):
+    # 0.1 V/V leaves the bisection's step at 0.9 V 30 mV off, and the tuned point at 0.6 V on vcm
+    ladder = variant(tmp_path, cm_drift=0.1)
+    response = printed(run(RUNNER, decks[0], tmp_path / "response", ladder))
+    assert response["node_cm_worst_mv"] == pytest.approx(30.0, rel=0.01)
+    assert response["node_cm_vl_mv"] < 1.0
+    sweep = printed(run(RUNNER, decks[1], tmp_path / "sweep", ladder))
+    assert sweep["node_cm_worst_mv"] == pytest.approx(60.0, rel=0.01)
+    assert sweep["tune_high_khz"] > 33
+
+
+def test_tuned_point_off_vcm_fails(decks, tmp_path):
+    # half the Gm tunes at 0.6 + 0.25 ln 2 = 0.773 V, where 0.1 V/V puts the common mode 17 mV off
+    result = run(RUNNER, decks[0], tmp_path, variant(tmp_path, cm_drift=0.1, gm_scale=0.5))
+    assert result.returncode != 0
+    assert "tuned operating point" in result.stderr

@@ -1,9 +1,10 @@
 * Ideal gm-C ladder with the ports and inner nodes of gmc_filter, for testing the filter benches.
 * Gm follows vtune exponentially and is gm0 at 0.6 V; the capacitors are the 0.5 dB prototype's at gm0,
 * so the ripple-band edge is 30 kHz there. kvdd couples vdd into the differential output, offset adds
-* a fixed differential output offset, and gm_scale moves the whole tuning range.
+* a fixed differential output offset, gm_scale moves the whole tuning range, and cm_drift moves the
+* common mode of every node pair by that many volts per volt of vtune away from 0.6 V.
 .subckt gmc_filter vinp vinn voutp voutn vtune vcm ibias vdd vss
-.param gm0=100n gm_scale=1 c1=1.6937058p cl=1.1636261p gcm=1u kvdd=0 vdd_nominal=1.2 offset=0
+.param gm0=100n gm_scale=1 c1=1.6937058p cl=1.1636261p gcm=1u kvdd=0 vdd_nominal=1.2 offset=0 cm_drift=0
 
 * X1 and X3 into v1, X2 into vL, X4 and X5 into v3
 B1p vss v1p i = {gm_scale*gm0}*exp((v(vtune)-0.6)/0.25)*((v(vinp)-v(vinn)) - (v(v1p)-v(v1n)) - (v(vLp)-v(vLn)))
@@ -14,12 +15,12 @@ B3p vss v3p i = {gm_scale*gm0}*exp((v(vtune)-0.6)/0.25)*((v(vLp)-v(vLn)) - (v(v3
 B3n vss v3n i = -{gm_scale*gm0}*exp((v(vtune)-0.6)/0.25)*((v(vLp)-v(vLn)) - (v(v3p)-v(v3n)))
 
 * common-mode feedback of each node pair to vcm
-Bcm1p v1p vss i = {gcm}*((v(v1p)+v(v1n))/2-v(vcm))
-Bcm1n v1n vss i = {gcm}*((v(v1p)+v(v1n))/2-v(vcm))
-BcmLp vLp vss i = {gcm}*((v(vLp)+v(vLn))/2-v(vcm))
-BcmLn vLn vss i = {gcm}*((v(vLp)+v(vLn))/2-v(vcm))
-Bcm3p v3p vss i = {gcm}*((v(v3p)+v(v3n))/2-v(vcm))
-Bcm3n v3n vss i = {gcm}*((v(v3p)+v(v3n))/2-v(vcm))
+Bcm1p v1p vss i = {gcm}*((v(v1p)+v(v1n))/2-v(vcm)-{cm_drift}*(v(vtune)-0.6))
+Bcm1n v1n vss i = {gcm}*((v(v1p)+v(v1n))/2-v(vcm)-{cm_drift}*(v(vtune)-0.6))
+BcmLp vLp vss i = {gcm}*((v(vLp)+v(vLn))/2-v(vcm)-{cm_drift}*(v(vtune)-0.6))
+BcmLn vLn vss i = {gcm}*((v(vLp)+v(vLn))/2-v(vcm)-{cm_drift}*(v(vtune)-0.6))
+Bcm3p v3p vss i = {gcm}*((v(v3p)+v(v3n))/2-v(vcm)-{cm_drift}*(v(vtune)-0.6))
+Bcm3n v3n vss i = {gcm}*((v(v3p)+v(v3n))/2-v(vcm)-{cm_drift}*(v(vtune)-0.6))
 
 C1p v1p vss {c1}
 C1n v1n vss {c1}
