@@ -125,12 +125,14 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
      - A mismatch budget in the sizing with the kit's Pelgrom
        coefficients, the ladder weights and the kit's attenuation, aiming
        at 30 mV for 3 sigma, with long followers.
-     - Not built yet (the analytic sigma against the 30-sample Monte
-       Carlo at tt, within 20 %). ``tests/test_pair_bench.py`` starts the
-       mismatch budget by comparing the sigma of the pair's 30-sample
-       offset at tt with the Pelgrom estimate from the NMOS coefficient of
-       the kit. The analytic budget of the OTA against the Monte Carlo of
-       the filter is still not built.
+     - The budget is built (``python3 -m gmc_filter.sizing offset``).
+       ``tests/test_offset_budget.py`` compares its sigma at tt with a
+       30-sample Monte Carlo of the whole filter (46.5 against 43.1 mV,
+       within 25 %), and that of one level shifter and one attenuator with
+       200-sample Monte Carlo runs of the device pairs (within 15 %). The
+       row itself is not fixed: 3 sigma is 136 to 149 mV over the corners
+       against the 30 mV aim, and ``offset_mv`` is missed (the filter note,
+       section Response on the schematic).
    * - DR-8
      - A 3-cell capacitor in a 4 by 4 array cannot have its centroid at
        the centre. The best is 1/6 pitch off in x and in y, so a placer
@@ -185,8 +187,10 @@ start-up.
      - ``benches/studies/ladder_load.sp`` shows the case. The ``buffer``
        bench drives 0.5 pF a side and the switched load at six corners
        (``signoff run signoff/gmc_filter.toml``), and
-       ``tests/test_buffer.py`` checks it. The response bench of the whole
-       filter with its load is not built yet.
+       ``tests/test_buffer.py`` checks it. The loaded response bench of
+       the whole filter (``xschem/gmc_filter_response_tb.sch``, 0.5 pF a
+       side) meets every binding row on the schematic at six corners and
+       over 30 samples at tt (``signoff run signoff/gmc_filter.toml``).
    * - SR-2
      - The start-up bench has no differential input and looks only at v3.
        If X2's common-mode loop hangs with vL at vss, X4 and X5 still hold
@@ -376,9 +380,11 @@ kept, so most figures of the failing cases below cannot be rerun.
      - Every tuning bench checks the common modes of v1, vL and v3 in its
        first operating point. When one is more than 15 mV off, the bench
        solves again with ``.nodeset`` at vcm and fails if it is still off.
-     - Not built yet (the latching toy ladder through the shared tuning
-       include, where the hung operating point must be caught and solved
-       again).
+     - ``tests/test_filter_bench.py`` runs the response bench on a
+       behavioural ladder whose vL common-mode loop latches at vss
+       (``tests/cases/gmc_filter_latch.spice``). Its hung point is found
+       and solved again to the healthy one, and the same ladder without
+       its common-mode pull-up stays hung and fails the bench.
 
 Feasibility probes of the OTA
 -----------------------------
@@ -531,9 +537,11 @@ It found the two faults below. No limit or rule was changed.
        mobility terms of the mismatch library as well as the threshold.
        The followers, pairs and attenuators are then sized for area within
        the 50 uA row.
-     - Not built yet (the analytic sigma against 30 seeds of one OTA, and
-       the response bench's ``offset_mv``). The review's runs are not kept
-       in the project.
+     - The budget takes those terms and is built. Its sigma of one OTA at
+       tt is 42.4 mV against the review's 44.8 mV, and the response bench's
+       ``offset_mv`` over 30 samples reads 135 mV (mean plus 3 sigma), so
+       the row is missed. The sizing for area is not done. The review's
+       runs are not kept in the project.
    * - OR-2
      - The sizing and the benches set vcasn and vcasp from ideal sources
        centred at each corner, so the 50 mV rule leaves vcasp a window of

@@ -193,3 +193,190 @@ loss g is therefore the term of the differential node equation
 ``(C/2) dvd/dt = i - g vd``. A conductance measured on one output must be
 halved before it is set against that budget, or compared with the per-side
 rows above.
+
+Response on the schematic
+-------------------------
+
+The filter is drawn in ``xschem/gmc_filter.sch``: five OTAs wired as in the
+table above, the bias cell, the output buffer and the capacitor array at the
+21 um unit cell of the sizing. ``make`` netlists it and joins it with the
+cells it uses into ``build/spice/gmc_filter.spice`` (``gmc_filter/netlist.py``).
+
+The response testbench, ``xschem/gmc_filter_response_tb.sch``, loads each
+output with 0.5 pF to vss and draws ibias (100 nA) from vdd, so the bias
+current counts in the supply current. ``benches/filter_bench.py`` runs it
+in three steps:
+
+1. The circuit is solved once with vtune at 0.6 V, and the common mode of
+   each ladder node pair (v1, vL, v3) is compared with vcm. A pair more than
+   15 mV off is given a ``.nodeset`` at vcm and the point is solved again.
+   A point still off fails the run, because a latched ladder would otherwise
+   give every AC figure of its hung state.
+2. The solution of that checked point is the starting guess (``.nodeset``
+   on every node) of the bench's own run. Without it every op of the filter
+   falls back to gmin stepping, and one run at tt took 120 s instead of 19 s.
+3. The bench bisects vtune between 0 and 1.2 V in 13 steps for a 30 kHz
+   edge (``benches/filter_tune.ctl``), then measures the response from 1 Hz
+   to 200 kHz at 200 points a decade, the supply current and the output
+   offset with the inputs at vcm, and the PSRR at 1 kHz. When no vtune in
+   range reaches 30 kHz, every figure is taken at the end of the range that
+   came nearest, so the edge row fails with its real error. The common
+   modes are printed after every op, and the tuned point fails the run when
+   one is more than 15 mV off vcm.
+
+The edge and ripple measurement was compared with the synthesis model on an
+ideal behavioural ladder with the same ports (``tests/test_filter_bench.py``).
+The edge agrees within 0.5 % and the ripple within 0.02 dB.
+
+The figures below come from ``signoff run signoff/gmc_filter.toml`` on
+commit 3068c40, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vtune (V)
+     - Edge error (%)
+     - Ripple (dB)
+     - Attenuation at 100 kHz (dB)
+     - Supply (uA)
+   * - tt
+     - 0.377
+     - -0.002
+     - 0.511
+     - 33.63
+     - 30.28
+   * - ss_hot
+     - 0.515
+     - +0.024
+     - 0.500
+     - 32.73
+     - 28.48
+   * - ff_cold
+     - 0.302
+     - -0.004
+     - 0.500
+     - 33.57
+     - 39.64
+   * - ss_cold
+     - 0.453
+     - +0.020
+     - 0.529
+     - 33.78
+     - 26.51
+   * - ff_hot
+     - 0.297
+     - +0.016
+     - 0.500
+     - 31.51
+     - 32.50
+   * - sf_cold
+     - 0.411
+     - -0.048
+     - 0.532
+     - 33.83
+     - 28.96
+
+Every binding row of the response bench is met on the schematic at the six
+corners. The attenuation is lowest at ff_hot, where the gate leakage of the
+attenuators loads the nodes most (the node loss budget of the OTA note).
+The nodes' common modes sit within 1.2 mV of vcm at tt, ss_hot and sf_cold,
+5.4 mV at ss_cold and 8.5 mV at ff_hot, against the 15 mV window.
+
+The 30 mismatch samples at tt (signoff's fixed seeds 1 to 30) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+     - Row
+   * - Ripple (dB)
+     - 0.504
+     - 0.604
+     - at most 1
+   * - Edge error after tuning (%)
+     - -0.040
+     - +0.047
+     - within 1
+   * - Attenuation at 100 kHz (dB)
+     - 33.05
+     - 34.25
+     - at least 25
+   * - PSRR at 1 kHz (dB)
+     - 45.5
+     - 82.3
+     - at least 40 (stretch)
+   * - Output offset (mV)
+     - -123.6
+     - +91.3
+     - mean plus 3 sigma within 40 (stretch)
+
+The offset is the miss. Its sigma over the 30 samples is 43.1 mV, so the
+mean plus 3 sigma reads 135 mV against 40 mV. The offset budget in
+``gmc_filter/sizing.py`` (``python3 -m gmc_filter.sizing offset``) gives a
+sigma of 46.5 mV at tt by analysis, within 8 % of the samples. By group it is
+34.5 mV from the attenuators, 21.9 mV from the pairs, 21.3 mV from the
+followers and 6 mV from the loads, CMFB and buffer together. Most of the
+attenuators' share comes from the kit's spread of width on the 0.15 um
+devices. The 30 mV target of the plan needs about a third of today's
+sigma, so this is a change of the OTA's channel, not of a single device.
+The PSRR is only meaningful with mismatch, because the nominal netlist is
+symmetric (it reads 165 to 196 dB).
+
+Tuning range
+------------
+
+``xschem/gmc_filter_tuning_sweep_tb.sch`` measures the edge at 13 values of
+vtune from 0 to 1.2 V, each from the same checked start. These figures come
+from ``signoff sim signoff/gmc_filter.toml tuning_sweep --schematic`` on
+commit 09d58ee.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge at 0 V (kHz)
+     - Edge at 0.6 V (kHz)
+     - Edge at 1.2 V (kHz)
+     - Largest common-mode error (mV)
+   * - tt
+     - 0.17
+     - 75.0
+     - 140.9
+     - 38
+   * - ss_hot
+     - 2.26
+     - 38.1
+     - 69.4
+     - 28
+   * - ff_cold
+     - 0.15
+     - 135.8
+     - 239.9
+     - 176
+   * - ss_cold
+     - 0.002
+     - 64.1
+     - 147.0
+     - 209
+   * - ff_hot
+     - 11.36
+     - 68.0
+     - 98.3
+     - 47
+   * - sf_cold
+     - 0.006
+     - 80.2
+     - 149.7
+     - 78
+
+Both tuning rows hold with room: the edge at 0 V is at most 11.4 kHz
+(ff_hot) against 27 kHz, and at 1.2 V at least 69.4 kHz (ss_hot) against
+33 kHz. Note that the nodes' common modes leave vcm at the ends of the
+range, by up to 50 mV above 0.8 V and by up to 209 mV at ss_cold near
+vtune = 0, where the tails carry a few nA and the CMFB has no current to
+work with. The filter is never tuned there (the tuned vtune is 0.30 to
+0.52 V), but a bench that runs at the ends, such as the start-up bench
+with vtune held, must expect it.

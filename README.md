@@ -21,7 +21,10 @@ make test    # unit tests, the layout rule check, then signoff on both configura
 
 `make` also writes the gm/ID tables, the netlists of the OTA, its bias cell
 and the output buffer from their templates, the OTA's bias and Gm target at
-each corner, and the testbench netlists. `make sizing` runs the OTA and
+each corner, the filter's netlist (its xschem schematic joined with those
+cells and the capacitor array), and the testbench netlists. The filter's
+benches tune vtune once a run and are run by `benches/filter_bench.py`, at
+six corners and over 30 mismatch samples at tt by `signoff`. `make sizing` runs the OTA and
 buffer sizing studies, the sizing rules, and the bias cell and supply budget
 at the six corners (about fifteen minutes on four cores). It is not part of
 `make test`, because some of its rules are still open in `signoff/pending`.
@@ -55,7 +58,7 @@ name of the missing file when `psp103.osdi` is not found.
 |---|---|
 | `sg13g2_primitives/` | the layout library, one cell generator per file |
 | `gmc_filter/` | filter synthesis, sizing, netlists and layout |
-| `xschem/` | symbols and testbench schematics |
+| `xschem/` | symbols, the filter schematic and testbench schematics |
 | `benches/` | ngspice decks and their runner |
 | `checks/` | the project's own layout and response checks |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
