@@ -166,14 +166,18 @@ def instance(name, spec):
 
 # corners
 
-def corners(path=LIMITS):
+def read_limits(path=LIMITS):
     if not os.path.isfile(path):
         raise SizingError(f"missing limits file {path}")
     with open(path, "rb") as handle:
         try:
-            limits = tomllib.load(handle)
+            return tomllib.load(handle)
         except tomllib.TOMLDecodeError as error:
             raise SizingError(f"{path}: {error}") from None
+
+
+def corners(path=LIMITS):
+    limits = read_limits(path)
     result = []
     for corner in limits.get("corner", []):
         if corner.get("process") not in LIBRARIES:
@@ -432,14 +436,19 @@ def third_harmonic(path, amplitude=THD_AMPLITUDE_V):
     return abs(a3 * amplitude ** 2 / 4 / a1) * 100
 
 
-def run_corner(chosen, corner, gm_target, folder):
+def run_ota_deck(chosen, text, folder, name):
+    """Write the OTA's netlist and one deck into `folder`, run it, and return its figures."""
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "ota.spice"), "w") as handle:
         handle.write(render(chosen))
-    deck = os.path.join(folder, "sizing.cir")
+    deck = os.path.join(folder, name)
     with open(deck, "w") as handle:
-        handle.write(corner_deck(chosen, corner, gm_target))
-    figures = ngspice.run(deck, folder)
+        handle.write(text)
+    return ngspice.run(deck, folder)
+
+
+def run_corner(chosen, corner, gm_target, folder):
+    figures = run_ota_deck(chosen, corner_deck(chosen, corner, gm_target), folder, "sizing.cir")
     needed = ["tuned_tail", "tuned_gm", "vcasn", "supply_a", "gout", "gin", "cin", "cout", "cm", "main_a", "tail_unit_a"]
     missing = [name for name in needed if name not in figures]
     if missing:
@@ -867,17 +876,7 @@ OFFSET_DECK = """OTA offset at {name}
 .option tnom=27 gmin=1e-15
 .include ota.spice
 
-vdd vdd 0 {vdd}
-vbias vbias 0 {vdd}
-vss vss 0 0
-vcm vcm 0 {vcm}
-
-* the corner table's tuned tail and cascode gates, and the sizing's follower bias
-itail vbias itail {tail}
-ibp vbp 0 {follower_current}
-xbp vbp vbp vbias vbias sg13_lv_pmos w={follower_w}u l={follower_l}u ng=1
-vcasn vcasn 0 {vcasn}
-vcasp vcasp 0 {vcasp}
+{biases}
 
 vi1p in1p vcm dc 0
 ei1n in1n vcm in1p vcm -1
@@ -908,6 +907,27 @@ print node_a node_l node_vbp systematic_a
 """
 
 
+TUNED_BIASES = """vdd vdd 0 {vdd}
+vbias vbias 0 {vdd}
+vss vss 0 0
+vcm vcm 0 {vcm}
+
+* the tuned tail and cascode gates, and the sizing's follower bias
+itail vbias itail {tail}
+ibp vbp 0 {follower_current}
+xbp vbp vbp vbias vbias sg13_lv_pmos w={follower_w}u l={follower_l}u ng=1
+vcasn vcasn 0 {vcasn}
+{vcasp_source}"""
+
+
+def tuned_biases(chosen, corner, tail, vcasn, vcasp_source):
+    """Supplies and ideal biases of one OTA at a tuned point, for decks of our own."""
+    follower = chosen.sizes["follower"]
+    return TUNED_BIASES.format(vdd=float(corner["vdd"]), vcm=VCM, tail=tail, follower_current=FOLLOWER_CURRENT_A,
+                               follower_w=follower["w"], follower_l=follower["l"] * follower["series"], vcasn=vcasn,
+                               vcasp_source=vcasp_source)
+
+
 def offset_deck(chosen, corner, row):
     if not chosen.telescopic:
         raise SizingError(f"{chosen.name}: the offset deck drives vcasp, which only the telescopic stack has")
@@ -918,23 +938,15 @@ def offset_deck(chosen, corner, row):
         names = [f"{quantity}_{role}" for quantity in OFFSET_QUANTITIES]
         lines += [f"let {label} = {path}[{quantity}]" for label, quantity in zip(names, OFFSET_QUANTITIES)]
         lines.append("print " + " ".join(names))
-    follower = sizes["follower"]
     return OFFSET_DECK.format(
-        name=corner["name"], library=LIBRARIES[corner["process"]], temp=corner["temp"], vdd=float(corner["vdd"]),
-        vcm=VCM, tail=row["tuned_tail"], follower_current=FOLLOWER_CURRENT_A, follower_w=follower["w"],
-        follower_l=follower["l"] * follower["series"], vcasn=row["vcasn"], vcasp=row["vcasp"],
+        name=corner["name"], library=LIBRARIES[corner["process"]], temp=corner["temp"],
+        biases=tuned_biases(chosen, corner, row["tuned_tail"], row["vcasn"], f"vcasp vcasp 0 {row['vcasp']}"),
         device_lines="\n".join(lines))
 
 
 def run_offset_corner(chosen, corner, row, folder):
     """The offset deck's printout: gains, Gm, node voltages and every watched device at vcm."""
-    os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, "ota.spice"), "w") as handle:
-        handle.write(render(chosen))
-    deck = os.path.join(folder, "offset.cir")
-    with open(deck, "w") as handle:
-        handle.write(offset_deck(chosen, corner, row))
-    figures = ngspice.run(deck, folder)
+    figures = run_ota_deck(chosen, offset_deck(chosen, corner, row), folder, "offset.cir")
     needed = ["gain_attenuator", "gain_channel", "gm", "node_a", "node_l", "node_vbp", "systematic_a"]
     needed += [f"{quantity}_{role}" for role, *_ in OFFSET_DEVICES for quantity in OFFSET_QUANTITIES]
     missing = [name for name in needed if name not in figures]
@@ -1066,14 +1078,7 @@ def largest_share(shares):
 
 def offset_stretch_v(path=LIMITS):
     """The stretch row's bound on |mean| + 3 sigma of the output offset."""
-    if not os.path.isfile(path):
-        raise SizingError(f"missing limits file {path}")
-    with open(path, "rb") as handle:
-        try:
-            limits = tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise SizingError(f"{path}: {error}") from None
-    for spec in limits.get("spec", []):
+    for spec in read_limits(path).get("spec", []):
         if spec.get("name") == "offset_mv" and "max" in spec:
             return float(spec["max"]) * 1e-3
     raise SizingError(f"{path} has no offset_mv row with a max")

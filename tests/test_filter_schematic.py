@@ -9,7 +9,7 @@ import pytest
 from conftest import ROOT, kit_environment
 from gmc_filter import sizing
 from sg13g2_primitives import cap_array
-from test_xschem import copy_schematics, make_benches, symbol_pins
+from test_xschem import bench_decks, copy_schematics, symbol_pins
 
 PORTS = ["vinp", "vinn", "voutp", "voutn", "vtune", "vcm", "ibias", "vdd", "vss"]
 BENCHES = ("gmc_filter_response_tb", "gmc_filter_tuning_sweep_tb")
@@ -81,11 +81,7 @@ def schematic(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory):
-    work = tmp_path_factory.mktemp("benches")
-    copy_schematics(work)
-    result = make_benches(work, BENCHES)
-    assert result.returncode == 0, result.stdout + result.stderr
-    return {name: (work / "build" / "benches" / f"{name}.spice").read_text() for name in BENCHES}
+    return bench_decks(tmp_path_factory.mktemp("benches"), BENCHES)
 
 
 @pytest.fixture(scope="module")

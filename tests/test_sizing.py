@@ -24,17 +24,7 @@ BENCH = """OTA at {name} on the tuned biases of the sizing bench
 .option tnom=27 gmin=1e-15
 .include ota.spice
 
-vdd vdd 0 {vdd}
-vbias vbias 0 {vdd}
-vss vss 0 0
-vcm vcm 0 {vcm}
-
-* biases of the sizing bench at the tuned point
-itail vbias itail {tail}
-ibp vbp 0 {follower_current}
-xbp vbp vbp vbias vbias sg13_lv_pmos w={follower_w}u l={follower_l}u ng=1
-vcasn vcasn 0 {vcasn}
-{vcasp}
+{biases}
 
 * vd1 splits about vcm, and vin1p carries the in1p channel's own AC
 vd1 d1 0 dc 0
@@ -85,15 +75,12 @@ def bench(folder, netlist_text, figures, analysis):
     corner = sizing.corner_named("tt")
     ports = ports_of(netlist_text)
     assert set(ports) <= BENCH_NODES, f"ports {' '.join(sorted(set(ports) - BENCH_NODES))} have no bench node"
-    follower = sizing.CHOSEN.sizes["follower"]
     vcasp = f"vcasp vcasp 0 {figures['vcasp']}" if "vcasp" in ports else ""
     (folder / "ota.spice").write_text(netlist_text)
     deck = folder / "tuned_bench.cir"
-    deck.write_text(BENCH.format(
-        name=corner["name"], library=sizing.LIBRARIES[corner["process"]], temp=corner["temp"], vdd=corner["vdd"],
-        vcm=sizing.VCM, tail=figures["tuned_tail"], follower_current=sizing.FOLLOWER_CURRENT_A,
-        follower_w=follower["w"], follower_l=follower["l"] * follower["series"], vcasn=figures["vcasn"],
-        vcasp=vcasp, ports=" ".join(ports), analysis=analysis))
+    biases = sizing.tuned_biases(sizing.CHOSEN, corner, figures["tuned_tail"], figures["vcasn"], vcasp)
+    deck.write_text(BENCH.format(name=corner["name"], library=sizing.LIBRARIES[corner["process"]], temp=corner["temp"],
+                                 vcm=sizing.VCM, biases=biases, ports=" ".join(ports), analysis=analysis))
     return ngspice.run(str(deck), str(folder))
 
 

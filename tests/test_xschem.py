@@ -34,17 +34,17 @@ def make_benches(work, names):
                           env=kit_environment(), capture_output=True, text=True, timeout=120)
 
 
+def bench_decks(work, names):
+    """The decks that the Makefile's rule netlists in `work`, by name."""
+    copy_schematics(work)
+    result = make_benches(work, names)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: (work / "build" / "benches" / f"{name}.spice").read_text() for name in names}
+
+
 @pytest.fixture(scope="module")
 def decks(tmp_path_factory):
-    work = tmp_path_factory.mktemp("benches")
-    copy_schematics(work)
-    result = make_benches(work, BENCHES)
-    assert result.returncode == 0, result.stdout + result.stderr
-    texts = {}
-    for name in BENCHES:
-        with open(work / "build" / "benches" / f"{name}.spice") as handle:
-            texts[name] = handle.read()
-    return texts
+    return bench_decks(tmp_path_factory.mktemp("benches"), BENCHES)
 
 
 def control(text):
