@@ -190,8 +190,12 @@ def test_drift_far_from_the_tuned_point_does_not_fail(decks, tmp_path):
     assert sweep["tune_high_khz"] > 33
 
 
-def test_tuned_point_off_vcm_fails(decks, tmp_path):
-    # half the Gm tunes at 0.6 + 0.25 ln 2 = 0.773 V, where 0.1 V/V puts the common mode 17 mV off
-    result = run(RUNNER, decks[0], tmp_path, variant(tmp_path, cm_drift=0.1, gm_scale=0.5))
-    assert result.returncode != 0
-    assert "tuned operating point" in result.stderr
+@pytest.mark.parametrize("drift, off_mv", [(0.0808, 14.0), (0.0923, 16.0)])
+def test_tuned_point_just_inside_and_just_past_the_window(decks, tmp_path, drift, off_mv):
+    # half the Gm tunes at 0.6 + 0.25 ln 2 = 0.773 V, where the drift puts the common mode off_mv off vcm
+    result = run(RUNNER, decks[0], tmp_path, variant(tmp_path, cm_drift=drift, gm_scale=0.5))
+    if off_mv < filter_bench.CM_WINDOW_MV:
+        assert printed(result)["node_cm_vl_mv"] == pytest.approx(off_mv, abs=0.2)
+    else:
+        assert result.returncode != 0
+        assert "tuned operating point" in result.stderr
