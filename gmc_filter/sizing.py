@@ -1243,13 +1243,14 @@ def mismatch_samples(chosen, corner, part, figures, folder, copies=OFFSET_COPIES
     return np.array(samples)
 
 
-FILTER_DECK = """Filter output offset at {name}, seed {seed}
-.lib cornerMOSlv.lib {library}_mismatch
-.lib cornerCAP.lib cap_{cap}_mismatch
-.option seed={seed}
+FILTER_DECK = """Filter output offset at {name}, {sample}
+.lib cornerMOSlv.lib {library}
+.lib cornerCAP.lib {capacitors}
+{seed}
 .temp {temp}
 .option tnom=27 gmin=1e-15
 .include gmc_filter.spice
+{start}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -1264,34 +1265,54 @@ cloadn voutn vss {load}
 op
 let offset = v(voutp) - v(voutn)
 print offset
+wrnodev start.ic
 .endc
 .end
 """
 
 
 def filter_offset_samples(corner, vtune, seeds, folder, workers=3, netlist=FILTER_NETLIST):
-    """v(voutp) - v(voutn) of the whole filter with its inputs at vcm, one ngspice run for each seed."""
+    """v(voutp) - v(voutn) of the whole filter with its inputs at vcm, one ngspice run for each seed.
+
+    The nominal filter is solved first, and its node voltages start every sample as a .nodeset. From zero
+    volts each op falls back to gmin stepping, which takes ten times as long.
+    """
     if not os.path.isfile(netlist):
         raise SizingError(f"missing filter netlist {netlist} (make builds it)")
-    if not seeds:
-        raise SizingError("no seed is given")
+    if not seeds or min(seeds) < 1:
+        raise SizingError(f"the seeds must be whole numbers from 1, not {list(seeds)}")
+    cap = corner.get("cap") or "typ"
 
-    def one(seed):
-        run_folder = os.path.join(folder, f"seed_{seed}")
+    def one(seed, start=""):
+        run_folder = os.path.join(folder, f"seed_{seed}" if seed else "nominal")
         os.makedirs(run_folder, exist_ok=True)
         shutil.copy(netlist, os.path.join(run_folder, "gmc_filter.spice"))
         deck = os.path.join(run_folder, "offset.cir")
+        library = LIBRARIES[corner["process"]]
         with open(deck, "w") as handle:
             handle.write(FILTER_DECK.format(
-                name=corner["name"], seed=seed, library=LIBRARIES[corner["process"]], cap=corner.get("cap") or "typ",
-                temp=corner["temp"], vdd=float(corner["vdd"]), vcm=VCM, vtune=vtune, ibias=IBIAS_A,
+                name=corner["name"], sample=f"seed {seed}" if seed else "no mismatch",
+                library=f"{library}_mismatch" if seed else library,
+                capacitors=f"cap_{cap}_mismatch" if seed else f"cap_{cap}", seed=f".option seed={seed}" if seed else "",
+                start=start, temp=corner["temp"], vdd=float(corner["vdd"]), vcm=VCM, vtune=vtune, ibias=IBIAS_A,
                 load=FILTER_LOAD_F))
         figures = ngspice.run(deck, run_folder)
         if "offset" not in figures:
-            raise SizingError(f"seed {seed}: the filter deck printed no offset")
-        return figures["offset"]
+            raise SizingError(f"{os.path.basename(run_folder)}: the filter deck printed no offset")
+        return figures["offset"], os.path.join(run_folder, "start.ic")
+
+    _, solution = one(0)
+    if not os.path.isfile(solution):
+        raise SizingError(f"the nominal filter wrote no {solution}")
+    with open(solution) as handle:
+        lines = [line.replace(".ic ", ".nodeset ", 1) for line in handle if line.startswith(".ic ")]
+    if not lines:
+        raise SizingError(f"{solution} holds no node voltage")
+    guess = os.path.join(folder, "start.nodeset")
+    with open(guess, "w") as handle:
+        handle.writelines(lines)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return np.array(list(pool.map(one, seeds)))
+        return np.array([offset for offset, _ in pool.map(lambda seed: one(seed, f".include {guess}"), seeds)])
 
 
 # runs
