@@ -93,15 +93,6 @@ def check_deck(body):
     return "\n".join([circuit, ".control", expand("* check"), ".endc", ".end"])
 
 
-def starting_point(path):
-    """The node voltages that wrnodev wrote, as .nodeset lines."""
-    lines = [line.replace(".ic ", ".nodeset ", 1) for line in read(path, "checked operating point").splitlines()
-             if line.startswith(".ic ")]
-    if not lines:
-        raise BenchError(f"{path} holds no node voltage")
-    return "\n".join(lines) + "\n"
-
-
 def checked(text, folder, name, deck):
     figures = simulate(text, folder, name)
     worst = worst_cm(figures, deck)
@@ -112,7 +103,7 @@ def run(deck, header, netlist, vdd, folder):
     """Figures of the deck, with the nodes that needed a .nodeset; a hung point raises BenchError.
 
     The checked operating point is solved in a run of its own. Its solution becomes the .nodeset of the
-    bench's run, which starts every op from a healthy point and solves it in a tenth of the time.
+    bench's run, which starts every op from a healthy point instead of falling back to gmin stepping.
     """
     for path, what in ((header, "header"), (netlist, "netlist")):
         read(path, what)
@@ -133,9 +124,7 @@ def run(deck, header, netlist, vdd, folder):
             found = ", ".join(f"{node} {worst[node]:.1f} mV" for node in still)
             raise BenchError(f"operating point off vcm, hung or latched: with .nodeset at vcm on {', '.join(off)}, "
                              f"the common mode is still off vcm by {found} (limit {CM_WINDOW_MV:g} mV)")
-    guess = os.path.join(folder, "start.nodeset")
-    with open(guess, "w") as handle:
-        handle.write(starting_point(os.path.join(start, "start.ic")))
+    guess = ngspice.write_nodesets(os.path.join(start, "start.ic"), os.path.join(folder, "start.nodeset"))
 
     text = assemble(body, os.path.abspath(header), os.path.abspath(netlist), values + [f".include {guess}"])
     figures = simulate(text, os.path.join(folder, "bench"), name)

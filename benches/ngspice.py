@@ -66,6 +66,24 @@ def run_all(deck, folder):
     return figures
 
 
+def write_nodesets(solution, target):
+    """Turn the node voltages that ngspice's wrnodev wrote as .ic lines into .nodeset lines in `target`.
+
+    A deck that includes `target` starts every op from that solution, which spares the gmin stepping that
+    a large circuit needs from zero volts. Returns the absolute path of `target`.
+    """
+    if not os.path.isfile(solution):
+        raise SimulationError(f"missing operating point {solution}")
+    with open(solution) as handle:
+        lines = [line.replace(".ic ", ".nodeset ", 1) for line in handle if line.startswith(".ic ")]
+    if not lines:
+        raise SimulationError(f"{solution} holds no node voltage")
+    target = os.path.abspath(target)
+    with open(target, "w") as handle:
+        handle.writelines(lines)
+    return target
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")

@@ -214,7 +214,9 @@ in three steps:
    give every AC figure of its hung state.
 2. The solution of that checked point is the starting guess (``.nodeset``
    on every node) of the bench's own run. Without it every op of the filter
-   falls back to gmin stepping, and one run at tt took 120 s instead of 19 s.
+   falls back to gmin stepping. Two trial runs of the response deck at tt
+   on the netlist of commit 3068c40 took 120 s without the starting guess
+   and 19 s with it (the trial decks are not kept).
 3. The bench bisects vtune between 0 and 1.2 V in 13 steps for a 30 kHz
    edge (``benches/filter_tune.ctl``), then measures the response from 1 Hz
    to 200 kHz at 200 points a decade, the supply current and the output

@@ -1275,7 +1275,7 @@ def filter_offset_samples(corner, vtune, seeds, folder, workers=3, netlist=FILTE
     """v(voutp) - v(voutn) of the whole filter with its inputs at vcm, one ngspice run for each seed.
 
     The nominal filter is solved first, and its node voltages start every sample as a .nodeset. From zero
-    volts each op falls back to gmin stepping, which takes ten times as long.
+    volts each op falls back to gmin stepping, which takes far longer.
     """
     if not os.path.isfile(netlist):
         raise SizingError(f"missing filter netlist {netlist} (make builds it)")
@@ -1302,15 +1302,7 @@ def filter_offset_samples(corner, vtune, seeds, folder, workers=3, netlist=FILTE
         return figures["offset"], os.path.join(run_folder, "start.ic")
 
     _, solution = one(0)
-    if not os.path.isfile(solution):
-        raise SizingError(f"the nominal filter wrote no {solution}")
-    with open(solution) as handle:
-        lines = [line.replace(".ic ", ".nodeset ", 1) for line in handle if line.startswith(".ic ")]
-    if not lines:
-        raise SizingError(f"{solution} holds no node voltage")
-    guess = os.path.join(folder, "start.nodeset")
-    with open(guess, "w") as handle:
-        handle.writelines(lines)
+    guess = ngspice.write_nodesets(solution, os.path.join(folder, "start.nodeset"))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return np.array([offset for offset, _ in pool.map(lambda seed: one(seed, f".include {guess}"), seeds)])
 

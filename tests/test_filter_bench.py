@@ -1,9 +1,12 @@
 import math
+import os
 import re
+import subprocess
+import sys
 
 import pytest
 
-from bench_runs import ROOT, build, printed, run
+from bench_runs import ROOT, RUNNER_ENVIRONMENT, build, printed, run
 from benches import filter_bench
 from benches.runner import BenchError
 from gmc_filter import synthesis
@@ -199,3 +202,16 @@ def test_tuned_point_just_inside_and_just_past_the_window(decks, tmp_path, drift
     else:
         assert result.returncode != 0
         assert "tuned operating point" in result.stderr
+
+
+def test_runner_with_a_relative_folder(decks, tmp_path):
+    # the folder is relative to where the runner starts, while ngspice runs inside it
+    header = tmp_path / "tt.lib"
+    header.write_text(".temp 27\n")
+    result = subprocess.run([sys.executable, str(RUNNER), str(decks[0]), "--corner", "tt", "--header", str(header),
+                             "--netlist", str(IDEAL), "--vdd", "1.2", "--folder", "relative"],
+                            cwd=tmp_path, env=RUNNER_ENVIRONMENT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    deck = (tmp_path / "relative" / "bench" / decks[0].name).read_text()
+    includes = [line.split()[1] for line in deck.splitlines() if line.startswith(".include") and "start.nodeset" in line]
+    assert len(includes) == 1 and os.path.isabs(includes[0])

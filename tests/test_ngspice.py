@@ -46,3 +46,28 @@ def test_garbled_deck_fails(tmp_path, monkeypatch):
     deck.write_text("* garbled\nXM1 d g 0 0 nokit_device w=1u l=1u\n.control\nop\n.endc\n.end\n")
     with pytest.raises(ngspice.SimulationError):
         ngspice.run(str(deck), str(tmp_path / "run"))
+
+
+# starting points from wrnodev
+
+def test_nodesets_from_the_written_solution(tmp_path):
+    solution = tmp_path / "start.ic"
+    solution.write_text("* Intermediate Transient Solution\n.ic v(vdd) = 1.2\n.ic v(xdut.v1p) = 0.7\n")
+    target = ngspice.write_nodesets(str(solution), str(tmp_path / "start.nodeset"))
+    assert open(target).read() == ".nodeset v(vdd) = 1.2\n.nodeset v(xdut.v1p) = 0.7\n"
+
+
+@pytest.mark.parametrize("text", [None, "* nothing solved\n"])
+def test_missing_or_empty_solution_fails(tmp_path, text):
+    solution = tmp_path / "start.ic"
+    if text is not None:
+        solution.write_text(text)
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.write_nodesets(str(solution), str(tmp_path / "start.nodeset"))
+
+
+def test_nodesets_path_is_absolute(tmp_path, monkeypatch):
+    # the deck that includes it runs in another folder
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "start.ic").write_text(".ic v(a) = 1\n")
+    assert os.path.isabs(ngspice.write_nodesets("start.ic", "start.nodeset"))
