@@ -8,10 +8,14 @@ supply current. The rules below are checked on those figures.
 """
 
 import argparse
+import functools
+import json
 import math
 import os
 import shutil
+import subprocess
 import sys
+import tempfile
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
@@ -21,6 +25,7 @@ import numpy as np
 
 from benches import ngspice
 from gmc_filter import synthesis
+from sg13g2_primitives import kit
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "gmc_filter.limits.toml")
@@ -536,10 +541,29 @@ def worst(table, key, lowest=True):
     return (min if lowest else max)(rows, key=lambda row: row[1])
 
 
+@functools.lru_cache(maxsize=None)
 def area_um2(unit_um):
-    """The capacitor array with its dummy ring, guard ring and buses, from the drawn 15 um array (102.48 by 130.28 um)."""
-    pitch = unit_um + 1.76
-    return (6 * pitch + 1.92) * (6 * pitch + 29.72)
+    """Area of the capacitor array drawn at this unit cell, with its dummy ring, guard ring and buses.
+
+    The kit's cmim PCell rounds its top plate down to a whole number of vias, so
+    the pitch does not follow the unit by a fixed margin, and the figure is
+    read from a drawn cell instead of a formula.
+    """
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "cap_array.gds")
+        environment = dict(os.environ, KLAYOUT_PATH=kit.klayout_path())
+        command = ["klayout", "-zz", "-r", os.path.join(ROOT, "sg13g2_primitives", "build.py"), "-rd", "cell=cap_array",
+                   "-rd", f"out={path}", "-rd", "params=" + json.dumps({"unit": unit_um})]
+        try:
+            result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=600)
+        except (OSError, subprocess.TimeoutExpired) as error:
+            raise SizingError(f"the {unit_um:g} um capacitor array could not be drawn: {error}") from None
+        if result.returncode != 0 or not os.path.isfile(path):
+            raise SizingError(f"the {unit_um:g} um capacitor array could not be drawn: {result.stderr.strip()}")
+        layout = kit.db.Layout()
+        layout.read(path)
+        box = layout.top_cell().dbbox()
+    return box.width() * box.height()
 
 
 # bias cell with one OTA

@@ -3,11 +3,12 @@ import subprocess
 import sys
 from collections import Counter
 
+import klayout.db as db
 import numpy as np
 import pytest
 
 from benches import ngspice
-from conftest import ROOT, kit_environment
+from conftest import ROOT, build_layout, kit_environment
 from gmc_filter import gmid, sizing
 
 CLEAN = {"margin_tail": 0.120, "margin_cascode_p": 0.120, "cm": sizing.VCM, "loss": 0.030, "copy_error": 0.0}
@@ -328,3 +329,21 @@ def test_check_command_fails_without_the_kit(tmp_path):
                          cwd=ROOT, env=environment, capture_output=True, text=True)
     assert run.returncode == 1, run.stdout + run.stderr
     assert "PDK" in run.stderr
+
+
+# capacitor array area
+
+def test_array_area_is_the_drawn_cell(tmp_path):
+    out = tmp_path / "cap_array.gds"
+    result = build_layout("cap_array", str(out), {"unit": sizing.CHOSEN.unit_um})
+    assert result.returncode == 0, result.stderr
+    layout = db.Layout()
+    layout.read(str(out))
+    box = layout.top_cell().dbbox()
+    assert sizing.area_um2(sizing.CHOSEN.unit_um) == pytest.approx(box.width() * box.height(), abs=0.01)
+
+
+def test_array_area_of_an_impossible_unit_fails():
+    # a 80 um MIM is above the kit's largest MIM area, so the generator refuses it
+    with pytest.raises(sizing.SizingError, match="could not be drawn"):
+        sizing.area_um2(80.0)
