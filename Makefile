@@ -7,7 +7,8 @@ export KLAYOUT_PATH
 PYTHON ?= python3
 KLAYOUT := klayout -zz
 
-PRIMITIVES := guard_ring guard_ring_ntap cap_array diff_pair diff_pair_pmos cascode_mirror
+ROWS := ota_load_row ota_tail_row ota_cascode_row bias_reference_row
+PRIMITIVES := guard_ring guard_ring_ntap cap_array diff_pair diff_pair_pmos cascode_mirror $(ROWS)
 LIBRARY := $(wildcard sg13g2_primitives/*.py)
 
 # signed-off instances drawn by another cell's generator, with their parameters
@@ -15,6 +16,10 @@ GENERATOR_guard_ring_ntap := guard_ring
 PARAMS_guard_ring_ntap := {"kind": "ntap"}
 GENERATOR_diff_pair_pmos := diff_pair
 PARAMS_diff_pair_pmos := {"kind": "pmos"}
+
+# cells at the filter's sizes, whose parameters gmc_filter/primitive_params.py takes from the sizing
+SIZED := cap_array $(ROWS)
+$(foreach row,$(ROWS),$(eval GENERATOR_$(row) := row))
 
 generator = $(or $(GENERATOR_$(1)),$(1))
 params = $(if $(PARAMS_$(1)),'$(PARAMS_$(1))')
@@ -24,7 +29,7 @@ SPICE := $(PRIMITIVES:%=build/spice/%.spice) build/spice/ota.spice build/spice/o
   build/spice/gmc_filter.spice
 TABLES := build/gmid/nmos.csv build/gmid/pmos.csv
 
-.PHONY: all layouts netlists tables corners kit test unit check-layout sizing signoff clean
+.PHONY: all layouts netlists tables corners kit test unit check-layout sizing signoff pictures clean
 .DELETE_ON_ERROR:
 
 all: layouts netlists tables corners benches
@@ -37,6 +42,18 @@ build/gds/%.gds: $(LIBRARY) | kit
 	@mkdir -p $(@D)
 	$(KLAYOUT) -r sg13g2_primitives/build.py -rd cell=$(call generator,$*) -rd out=$@ \
 	  $(if $(PARAMS_$*),-rd params=$(call params,$*))
+
+build/params/%.json: gmc_filter/primitive_params.py gmc_filter/sizing.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m gmc_filter.primitive_params $* > $@
+
+$(SIZED:%=build/gds/%.gds): build/gds/%.gds: build/params/%.json $(LIBRARY) | kit
+	@mkdir -p $(@D)
+	$(KLAYOUT) -r sg13g2_primitives/build.py -rd cell=$(call generator,$*) -rd out=$@ -rd params="$$(cat $<)"
+
+$(SIZED:%=build/spice/%.spice): build/spice/%.spice: build/params/%.json $(LIBRARY)
+	@mkdir -p $(@D)
+	$(PYTHON) -m sg13g2_primitives.schematic $(call generator,$*) "$$(cat $<)" > $@
 
 # the chosen OTA's bias and Gm target at each corner, which the OTA benches read
 CORNER_TABLE := build/sizing/ota_corners.csv
@@ -120,6 +137,12 @@ sizing: $(CORNER_TABLE) | kit
 	$(PYTHON) -m gmc_filter.sizing check --workers $(or $(WORKERS),4) || status=1; \
 	$(PYTHON) -m gmc_filter.sizing budget --workers $(or $(WORKERS),4) || status=1; \
 	exit $$status
+
+# pictures of drawn rows for the design notes, committed with doc/picture.py
+PICTURES := doc/ota_load_row.png doc/ota_cascode_row.png
+pictures: $(PICTURES)
+doc/%.png: build/gds/%.gds doc/picture.py
+	$(KLAYOUT) -r doc/picture.py -rd gds=$< -rd out=$@
 
 # guard rings, row dummies and dummy rings, read from the drawn shapes
 check-layout: $(GDS)

@@ -9,6 +9,7 @@ import pytest
 from benches import ngspice
 from checks import cap_centroids
 from conftest import ROOT, build_layout, kit_environment
+from gmc_filter import sizing
 from sg13g2_primitives import cap_array, kit
 
 ROOT = Path(ROOT)
@@ -151,9 +152,30 @@ def test_hand_calculation_of_the_unit():
     assert hand_unit_ff(15) == pytest.approx(339.9)
 
 
+def built_unit_um(text):
+    """Unit size of the MIM cells of a netlist, all of which must be alike."""
+    sizes = set()
+    for line in text.splitlines():
+        fields = line.split()
+        if "cap_cmim" in fields:
+            values = dict(field.split("=") for field in fields if "=" in field)
+            sizes.add((values["w"], values["l"]))
+    if len(sizes) != 1 or len(set(next(iter(sizes)))) != 1:
+        raise AssertionError(f"the netlist's MIM cells are not of one square size: {sorted(sizes)}")
+    return kit.spice_to_um(next(iter(sizes))[0])
+
+
+def test_built_array_is_at_the_filters_unit():
+    schematic = ROOT / "build" / "spice" / "cap_array.spice"
+    if not schematic.is_file():
+        pytest.fail(f"{schematic} is missing: run 'make' first")
+    assert built_unit_um(schematic.read_text()) == sizing.CHOSEN.unit_um
+
+
 def test_extracted_unit_capacitance(tmp_path, monkeypatch):
     if not EXTRACTED.is_file():
         pytest.fail(f"{EXTRACTED} is missing: run 'make {EXTRACTED.relative_to(ROOT)}' (signoff extract) first")
+    unit = built_unit_um(EXTRACTED.read_text())
     deck = tmp_path / "unit.sp"
     deck.write_text(
         "unit capacitance of the extracted cap_array\n"
@@ -168,8 +190,9 @@ def test_extracted_unit_capacitance(tmp_path, monkeypatch):
         monkeypatch.setenv(name, value)
     figures = ngspice.run(str(deck), str(tmp_path / "run"))
     unit_ff = figures["c3a_ff"] / cap_array.CAPACITORS["c3a"]
-    print(f"unit capacitance from the extracted C3a: {unit_ff:.1f} fF, hand calculation {hand_unit_ff(15):.1f} fF")
-    assert unit_ff == pytest.approx(hand_unit_ff(15), rel=0.10)
+    print(f"unit capacitance from the extracted C3a at {unit:g} um: {unit_ff:.1f} fF, "
+          f"hand calculation {hand_unit_ff(unit):.1f} fF")
+    assert unit_ff == pytest.approx(hand_unit_ff(unit), rel=0.10)
 
 
 # the cap_ratio bench against the extracted netlist's own capacitors

@@ -5,7 +5,7 @@ cavitation-monitoring ASIC on IHP SG13G2. It is a third-order Chebyshev
 low-pass whose ripple-band edge is tuned to 30 kHz, for 1.08 to 1.32 V,
 -40 to 125 C, 50 uA and 0.04 mm2. The filter is drawn from `sg13g2_primitives`,
 our own Python library of layout primitives (guard rings, unit-capacitor
-arrays, common-centroid pairs and cascoded mirrors), which places and wires
+arrays, common-centroid pairs, cascoded mirrors and dense device rows), which places and wires
 the kit's SG13_dev PCells with KLayout. The library carries no
 filter-specific choice, because the preamplifier and shaper of the next
 release are built from it too.
@@ -24,7 +24,9 @@ and the output buffer from their templates, the OTA's bias and Gm target at
 each corner, the filter's netlist (its xschem schematic joined with those
 cells and the capacitor array), and the testbench netlists. The filter's
 benches tune vtune once a run and are run by `benches/filter_bench.py`, at
-six corners and over 30 mismatch samples at tt by `signoff`. `make sizing` runs the OTA and
+six corners and over 30 mismatch samples at tt by `signoff`. The capacitor array and the OTA's device rows are drawn at
+the sizes that the sizing writes. `make pictures` redraws the PNGs of the
+rows in `doc/` from their GDS. `make sizing` runs the OTA and
 buffer sizing studies, the sizing rules, and the bias cell and supply budget
 at the six corners (about fifteen minutes on four cores). It is not part of
 `make test`, because some of its rules are still open in `signoff/pending`.
