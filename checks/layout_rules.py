@@ -2,8 +2,9 @@
 
 R-C extraction cannot see an open guard ring or a missing dummy, so we trace
 them from the drawn layers. Rings are tap bands with a hole, devices are
-channels (GatPoly over Activ) and arrays are MIM cells, each grouped by the
-ring hole around it, and every net is named by the texts on its metal.
+channels (GatPoly over Activ), each grouped by the innermost ring hole around
+it, and arrays are MIM cells joined on one grid, each given the smallest ring
+hole that holds the whole array. Every net is named by the texts on its metal.
 """
 
 import os
@@ -116,37 +117,35 @@ def check(path):
                 return f"{cell}: guard ring is open round the {what} at {place(trace.um(box))}"
         return f"{cell}: {what} at {place(trace.um(box))} has no guard ring"
 
-    # structures: channels and MIM cells, grouped by the ring round them
+    # structures: channels grouped by the innermost ring round each, and arrays by the smallest ring round the whole array
     channels = [polygon.bbox() for polygon in (trace.active & trace.poly).merged().each()]
     mims = [polygon.bbox() for polygon in trace.boxes(trace.mim)]
     groups = {}
-    loose = {"channels": [], "mims": []}
-    for kind, boxes in (("channels", channels), ("mims", mims)):
-        for box in boxes:
-            ring = innermost(rings, box)
-            if ring is None:
-                loose[kind].append(box)
-            else:
-                groups.setdefault(id(ring), {"ring": ring, "channels": [], "mims": []})[kind].append(box)
+    loose = []
+    for box in channels:
+        ring = innermost(rings, box)
+        if ring is None:
+            loose.append(box)
+        else:
+            groups.setdefault(id(ring), {"ring": ring, "channels": []})["channels"].append(box)
+    if loose:
+        errors.append(unclosed(extent(loose), "devices"))
 
-    for kind, what in (("channels", "devices"), ("mims", "capacitor array")):
-        if loose[kind]:
-            extent = db.Box()
-            for box in loose[kind]:
-                extent += box
-            errors.append(unclosed(extent, what))
+    counts = {"capacitor arrays": 0, "pairs": 0, "mirrors": 0, "rows": 0, "rings": len(rings)}
+    for cells in arrays(mims):
+        ring = innermost(rings, extent(cells))
+        if ring is None:
+            errors.append(unclosed(extent(cells), "capacitor array"))
+            continue
+        counts["capacitor arrays"] += 1
+        errors += check_array(trace, cell, ring, cells)
 
-    counts = {"capacitor arrays": 0, "pairs": 0, "mirrors": 0, "rings": len(rings)}
+    # more than one channel in a ring is a pair, a mirror or a row, and each of its rows needs a dummy at both ends
     for group in groups.values():
-        ring = group["ring"]
-        if group["mims"]:
-            counts["capacitor arrays"] += 1
-            errors += check_array(trace, cell, ring, group["mims"])
-        if group["channels"]:
-            kind = classify(trace, ring, group["channels"])
-            if kind in ("pair", "mirror"):
-                counts[kind + "s"] += 1
-                errors += check_rows(trace, cell, ring, group["channels"], kind)
+        kind = classify(trace, group["ring"], group["channels"])
+        if kind:
+            counts[kind + "s"] += 1
+            errors += check_rows(trace, cell, group["ring"], group["channels"], kind)
 
     if not rings and not mims and not channels:
         raise CheckError(f"{path}: no capacitor array, pair, mirror or guard ring")
@@ -157,6 +156,67 @@ def innermost(rings, box):
     """The ring with the smallest hole that holds the whole box, or None."""
     around = [ring for ring in rings if (db.Region(box) - ring["hole"]).is_empty()]
     return min(around, key=lambda ring: ring["hole"].area()) if around else None
+
+
+def extent(boxes):
+    total = db.Box()
+    for box in boxes:
+        total += box
+    return total
+
+
+def arrays(mims):
+    """MIM cells grouped into arrays by their grid, each array a list of boxes.
+
+    Cells of one size are neighbours when they stand on one row (same bottom)
+    one pitch apart in x, or on one column (same left) one pitch apart in y.
+    The pitch in x is the least distance between two cells of that size on one
+    row, the pitch in y the least on one column, both exact to the database
+    unit. An array is every cell joined to another through neighbours; a cell
+    with no neighbour is an array of its own.
+    """
+    result = []
+    by_size = {}
+    for box in mims:
+        by_size.setdefault((box.width(), box.height()), []).append(box)
+    for boxes in by_size.values():
+        at = {(box.left, box.bottom): index for index, box in enumerate(boxes)}
+        links = []
+        for along, across in ((0, 1), (1, 0)):
+            lines = {}
+            for corner in at:
+                lines.setdefault(corner[across], []).append(corner[along])
+            steps = []
+            for line in lines.values():
+                line.sort()
+                steps += [later - earlier for earlier, later in zip(line, line[1:])]
+            if not steps:
+                continue
+            pitch = min(steps)
+            for corner, index in at.items():
+                neighbour = list(corner)
+                neighbour[along] += pitch
+                if tuple(neighbour) in at:
+                    links.append((index, at[tuple(neighbour)]))
+        result += [[boxes[index] for index in members] for members in joined(len(boxes), links)]
+    return sorted(result, key=lambda cells: (extent(cells).left, extent(cells).bottom))
+
+
+def joined(count, links):
+    """Indices 0 to count - 1 grouped by the links (index pairs) between them, each group in ascending order."""
+    parent = list(range(count))
+
+    def root(index):
+        while parent[index] != index:
+            index = parent[index]
+        return index
+
+    for first, second in links:
+        parent[root(second)] = root(first)
+    groups = {}
+    for index in range(count):
+        groups.setdefault(root(index), []).append(index)
+    return list(groups.values())
 
 
 def terminals(trace, box):
@@ -174,17 +234,50 @@ def is_dummy(trace, ring, box):
 
 
 def classify(trace, ring, channels):
-    """'mirror' when a gate net is also a drain or source, 'pair' for two gate nets, else 'device'."""
-    gates, diffusions = set(), set()
-    for box in channels:
-        if is_dummy(trace, ring, box):
-            continue
-        gate, left, right = terminals(trace, box)
-        gates.add(gate.cluster_id if gate else None)
-        diffusions.update(net.cluster_id for net in (left, right) if net)
-    if gates & diffusions:
+    """'pair', 'mirror' or 'row' for the channels of one ring, or None for a lone channel."""
+    return kind_of([terminals(trace, box) for box in channels], ring["net"])
+
+
+def kind_of(nets, ring_net):
+    """'pair', 'mirror' or 'row' from the (gate, left, right) nets of every channel in one ring.
+
+    One channel is a lone device, which has no dummies to check: None. Of more
+    than one, dummies (all three nets on the ring's net) are left out. Signal
+    channels joined through an unlabelled diffusion net, as in a series stack,
+    are one chain, and chains with the same gate nets and the same labelled
+    diffusion nets are fingers of one device. Exactly two devices make a mirror
+    when a gate net is also a source or drain net, and a pair when they have
+    two gate nets. Every other structure is a row.
+    """
+    if len(nets) < 2:
+        return None
+    signal = [terminal for terminal in nets if not all(same(net, ring_net) for net in terminal)]
+    gates = [gate.cluster_id if gate else None for gate, _, _ in signal]
+    diffusions = set()
+    inner = {}
+    links = []
+    for index, (_, left, right) in enumerate(signal):
+        for net in (left, right):
+            if net is None:
+                continue
+            diffusions.add(net.cluster_id)
+            if not name_of(net):
+                links.append((inner.setdefault(net.cluster_id, index), index))
+
+    # parallel chains on the same nets are one device
+    devices = set()
+    for members in joined(len(signal), links):
+        ends = {net.cluster_id for index in members for net in signal[index][1:] if name_of(net)}
+        devices.add((frozenset(gates[index] for index in members), frozenset(ends)))
+
+    if len(devices) == 2 and set(gates) & diffusions:
         return "mirror"
-    return "pair" if len(gates) == 2 else "device"
+    if len(devices) == 2 and len(set(gates)) == 2:
+        return "pair"
+    return "row"
+
+
+ROW_NAMES = {"pair": "pair row", "mirror": "mirror row", "row": "device row"}
 
 
 def check_rows(trace, cell, ring, channels, kind):
@@ -196,7 +289,7 @@ def check_rows(trace, cell, ring, channels, kind):
         row.sort(key=lambda box: box.left)
         for end, box in (("left", row[0]), ("right", row[-1])):
             if not is_dummy(trace, ring, box):
-                errors.append(f"{cell}: {kind} row at y {bottom * trace.layout.dbu:.2f} has no dummy at the {end} end "
+                errors.append(f"{cell}: {ROW_NAMES[kind]} at y {bottom * trace.layout.dbu:.2f} has no dummy at the {end} end "
                               f"(the channel at {place(trace.um(box))} is not tied to {name_of(ring['net']) or 'the ring'})")
     return errors
 

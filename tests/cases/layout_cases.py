@@ -1,5 +1,6 @@
-# One primitive with one part broken, for the layout rule tests:
+# One primitive with one part broken, or with a ringed device placed under it, for the layout rule tests:
 # klayout -zz -r tests/cases/layout_cases.py -rd case=NAME -rd out=FILE.gds [-rd base=FILE.gds]
+# The cells drawn at the filter's sizes (the rows, and the array under which a device is placed) are read from base.
 import importlib
 import os
 import sys
@@ -19,17 +20,19 @@ def layer(layout, name, purpose="drawing"):
     return layout.layer(*RULES.layer(name, purpose))
 
 
-def draw(cell_name, base):
+def draw(cell_name, base, params=None):
     """The real cell from its own generator, or read from `base` when that GDS is given."""
     layout = kit.new_layout()
     if base:
+        if not os.path.isfile(base):
+            raise kit.KitError(f"{base}: no such file")
         layout.read(base)
         top = layout.top_cell()
         if top.name != cell_name:
             raise kit.KitError(f"{base} holds {top.name}, not {cell_name}")
         return layout, top
     module = importlib.import_module(f"sg13g2_primitives.{cell_name}")
-    return layout, module.draw(layout, **module.check({}))
+    return layout, module.draw(layout, **module.check(dict(params or {})))
 
 
 def finger_rows(layout, top):
@@ -160,6 +163,93 @@ def remove_finger(end):
     return remove
 
 
+# dense row breaks: a row cell has one row of channels, and its end dummies stand on a shared or a separate Activ
+
+def row_parts(layout, top):
+    """The ring hole, the channels from left to right, and the Activ islands inside the hole, in micrometres."""
+    _, _, hole = band(layout, top, "Activ")
+    active = db.Region(top.shapes(layer(layout, "Activ"))).merged()
+    channels = [polygon.bbox().to_dtype(layout.dbu) for polygon in (active & db.Region(top.shapes(layer(layout, "GatPoly")))).merged().each()]
+    bottoms = {round(box.bottom, 3) for box in channels}
+    if len(bottoms) != 1:
+        raise kit.KitError(f"expected one row of channels, found {len(bottoms)}")
+    islands = [polygon.bbox().to_dtype(layout.dbu) for polygon in active.each()
+               if polygon.holes() == 0 and polygon.bbox().to_dtype(layout.dbu).inside(hole)]
+    return hole, sorted(channels, key=lambda box: box.left), islands
+
+
+def island_of(islands, channel):
+    found = [island for island in islands if channel.inside(island)]
+    if len(found) != 1:
+        raise kit.KitError(f"the channel at x {channel.left:g} to {channel.right:g} um lies on {len(found)} Activ islands")
+    return found[0]
+
+
+def end_dummy(layout, top, end, shared):
+    """The ring hole, the end channel, its Activ island and the channels on it; the island must be shared or not."""
+    hole, channels, islands = row_parts(layout, top)
+    dummy = channels[0 if end == "left" else -1]
+    island = island_of(islands, dummy)
+    on_island = [box for box in channels if box.inside(island)]
+    if (len(on_island) > 1) != shared:
+        raise kit.KitError(f"the {end} end channel at x {dummy.left:g} um {'stands alone' if shared else 'shares'} "
+                           f"its Activ, so this case does not fit the cell")
+    return hole, channels, dummy, island
+
+
+def remove_row_dummy_gate(end):
+    """Take away the gate of an end dummy on shared diffusion: its GatPoly, gate contact and Metal1 tie; the Activ stays."""
+    def remove(layout, top, rows):
+        hole, _, dummy, _ = end_dummy(layout, top, end, shared=True)
+        window = db.DBox(dummy.left, hole.bottom, dummy.right, hole.top)
+        removed = {}
+        for name in ("GatPoly", "Cont", "Metal1"):
+            delete_inside(layout, top, name, window, removed)
+        return removed, f"gate of the {end} end dummy, x {dummy.left:g} to {dummy.right:g} um, Activ kept"
+    return remove
+
+
+def remove_row_dummy_after_break(layout, top, rows):
+    """Delete the whole right end dummy, which stands on its own Activ after a diffusion break."""
+    hole, _, dummy, island = end_dummy(layout, top, "right", shared=False)
+    window = db.DBox(island.left, hole.bottom, hole.right, hole.top)
+    removed = {}
+    for name in FINGER_LAYERS:
+        delete_inside(layout, top, name, window, removed)
+    return removed, f"right end dummy after the break, Activ x {island.left:g} to {island.right:g} um"
+
+
+def join_dummy_to_signal(layout, top, rows):
+    """Close the break between the left dummy and the first signal finger, and take away the dummy's tie on that side.
+
+    The Activ gap (and any pSD gap) between the two islands is filled, and the
+    contacts and Metal1 of the dummy's inner strip, with its stub to the ring,
+    are deleted, so that the dummy's drain is the signal finger's diffusion.
+    """
+    hole, channels, dummy, island = end_dummy(layout, top, "left", shared=False)
+    _, _, islands = row_parts(layout, top)
+    following = island_of(islands, channels[1])
+    gap = db.DBox(island.right, max(island.bottom, following.bottom), following.left, min(island.top, following.top))
+    added = {"Activ": 0, "pSD": 0}
+    top.shapes(layer(layout, "Activ")).insert(gap)
+    added["Activ"] = 1
+    implant = db.Region(top.shapes(layer(layout, "pSD")))
+    covering = [polygon.bbox().to_dtype(layout.dbu) for polygon in implant.merged().each()
+                if polygon.bbox().to_dtype(layout.dbu).overlaps(island)]
+    if covering:
+        band_y = (min(box.bottom for box in covering), max(box.top for box in covering))
+        missing = db.Region(db.DBox(gap.left, band_y[0], gap.right, band_y[1]).to_itype(layout.dbu)) - implant
+        for polygon in missing.merged().each():
+            top.shapes(layer(layout, "pSD")).insert(polygon)
+            added["pSD"] += 1
+    removed = {}
+    strip = db.DBox(dummy.right, hole.bottom, island.right, island.top)
+    for name in ("Cont", "Metal1"):
+        delete_inside(layout, top, name, strip, removed)
+    return removed, (f"left dummy's Activ joined across the {gap.width():g} um break at x {gap.left:g} um "
+                     f"to the first signal finger, its inner strip's tie taken away"), added
+
+
 # array breaks
 
 def outer_cells(layout, top):
@@ -202,17 +292,77 @@ def remove_dummies(which):
     return remove
 
 
+# a ringed device under the array
+
+def place_device(layout, top, device):
+    """Place the flattened device cell in the middle of the array's ring hole, under its MIM cells."""
+    _, _, hole = band(layout, top, "Activ")
+    box = device.dbbox()
+    dx = kit.dbu_to_um(kit.um_to_dbu(hole.center().x - box.center().x))
+    dy = kit.dbu_to_um(kit.um_to_dbu(hole.center().y - box.center().y))
+    placed = box.moved(dx, dy)
+    if not placed.inside(hole):
+        raise kit.KitError(f"{device.name} ({box.width():g} by {box.height():g} um) does not fit in the array's ring hole")
+    mims = [polygon.bbox().to_dtype(layout.dbu) for polygon in db.Region(top.shapes(layer(layout, "MIM"))).merged().each()]
+    under = [mim for mim in mims if mim.overlaps(placed)]
+    if not under:
+        raise kit.KitError(f"{device.name} placed at ({dx:g}, {dy:g}) um lies under no MIM cell")
+    added = {name: device.shapes(layer(layout, name)).size() for name in ("Activ", "GatPoly", "Cont", "Metal1")}
+    name = device.name
+    top.insert(db.DCellInstArray(device.cell_index(), db.DTrans(dx, dy)))
+    # flattening takes the device cell away with its instance
+    top.flatten(True)
+    # MIM cells wholly inside the device's own ring, which an innermost-ring rule would give to that ring
+    inside = sum(1 for mim in under if mim.inside(placed))
+    return added, f"{name} placed at ({dx:g}, {dy:g}) um under {len(under)} MIM cells, {inside} of them wholly inside its ring"
+
+
+def over_device(then=None):
+    """Place the device, then break the array with `then` when one is given."""
+    def damage(layout, top, rows, device):
+        added, where = place_device(layout, top, device)
+        removed = {}
+        if then:
+            removed, what = then(layout, top, rows)
+            where += f"; {what}"
+        return removed, where, added
+    damage.removes = then is not None
+    return damage
+
+
+def copy_device(layout, name, params):
+    """The device cell drawn by its own generator, flattened and copied into `layout`."""
+    _, device = draw(name, None, params)
+    device.flatten(True)
+    if layout.has_cell(device.name):
+        raise kit.KitError(f"the layout already holds a cell named {device.name}")
+    cell = layout.create_cell(device.name)
+    cell.copy_tree(device)
+    return cell
+
+
+# case: (cell it starts from, what is done to it, and the device placed in it with that device's parameters)
 CASES = {
-    "ring_segment_missing": ("diff_pair", remove_ring_side),
-    "ring_cut_by_one_tap": ("diff_pair", cut_ring_gap),
-    "pair_left_dummy_missing": ("diff_pair", remove_finger("left")),
-    "pair_right_dummy_missing": ("diff_pair", remove_finger("right")),
-    "mirror_left_dummy_missing": ("cascode_mirror", remove_finger("left")),
-    "array_dummy_cell_missing": ("cap_array", remove_dummies("one")),
-    "array_dummy_ring_removed": ("cap_array", remove_dummies("all")),
-    "ring_just_closed": ("diff_pair", split_ring),
-    "ring_unlabelled": ("guard_ring", remove_ring_label),
+    "ring_segment_missing": ("diff_pair", remove_ring_side, None),
+    "ring_cut_by_one_tap": ("diff_pair", cut_ring_gap, None),
+    "pair_left_dummy_missing": ("diff_pair", remove_finger("left"), None),
+    "pair_right_dummy_missing": ("diff_pair", remove_finger("right"), None),
+    "mirror_left_dummy_missing": ("cascode_mirror", remove_finger("left"), None),
+    "array_dummy_cell_missing": ("cap_array", remove_dummies("one"), None),
+    "array_dummy_ring_removed": ("cap_array", remove_dummies("all"), None),
+    "ring_just_closed": ("diff_pair", split_ring, None),
+    "ring_unlabelled": ("guard_ring", remove_ring_label, None),
+    "row_left_dummy_missing": ("ota_tail_row", remove_row_dummy_gate("left"), None),
+    "row_right_dummy_missing": ("ota_tail_row", remove_row_dummy_gate("right"), None),
+    "row_dummy_after_break_missing": ("ota_cascode_row", remove_row_dummy_after_break, None),
+    "row_dummy_shares_signal": ("ota_cascode_row", join_dummy_to_signal, None),
+    "array_over_pair": ("cap_array", over_device(), ("diff_pair", {})),
+    "array_over_ring": ("cap_array", over_device(), ("guard_ring", {"size": 50.0})),
+    "array_over_ring_dummy_cell_missing": ("cap_array", over_device(remove_dummies("one")), ("guard_ring", {"size": 50.0})),
 }
+# cases that start from a cell at the filter's sizes, which this script cannot draw (the sizing runs outside KLayout)
+SIZED = {"row_left_dummy_missing", "row_right_dummy_missing", "row_dummy_after_break_missing", "row_dummy_shares_signal",
+         "array_over_pair", "array_over_ring", "array_over_ring_dummy_cell_missing"}
 
 
 def main(case, out, base):
@@ -220,15 +370,28 @@ def main(case, out, base):
         raise kit.KitError(f"unknown case '{case}' (known: {', '.join(CASES)})")
     if not out:
         raise kit.KitError("no output file: give -rd out=FILE.gds")
-    cell_name, damage = CASES[case]
+    cell_name, damage, device = CASES[case]
+    if case in SIZED and not base:
+        raise kit.KitError(f"{case} starts from {cell_name} at the filter's sizes: give -rd base=FILE.gds "
+                           f"(python3 -m gmc_filter.primitive_params {cell_name} prints its parameters)")
     layout, top = draw(cell_name, base)
     rows = finger_rows(layout, top)
     top.flatten(True)
 
-    removed, where = damage(layout, top, rows)
-    counts = ", ".join(f"{name} {count}" for name, count in removed.items())
-    print(f"{case}: {top.name}, {where}: shapes removed or cut: {counts}")
-    if not any(removed.values()):
+    if device:
+        removed, where, added = damage(layout, top, rows, copy_device(layout, *device))
+    else:
+        removed, where, *rest = damage(layout, top, rows)
+        added = rest[0] if rest else {}
+    counts = ", ".join(f"{name} {count}" for name, count in removed.items()) or "none"
+    report = f"shapes removed or cut: {counts}"
+    if added:
+        report += "; shapes added: " + ", ".join(f"{name} {count}" for name, count in added.items())
+    print(f"{case}: {top.name}, {where}: {report}")
+    # a placement alone removes nothing, but it must place something; every other case must remove something
+    if device and not any(added.values()):
+        raise kit.KitError(f"{case} placed nothing in {top.name}")
+    if getattr(damage, "removes", True) and not any(removed.values()):
         raise kit.KitError(f"{case} removed nothing from {top.name}")
 
     os.makedirs(os.path.dirname(os.path.abspath(out)), exist_ok=True)
