@@ -2,8 +2,9 @@ CI time
 =======
 
 CI runs ``make test`` in a fresh clone, and the run must end within 60
-minutes on a machine with 2 cores. We timed every part on commit 09d58ee in
-a clone of its own, on a machine where ``nproc`` gives 8. Every command was
+minutes on a machine with 2 cores. We hold it to 50. We timed every part
+on commit 09d58ee in a clone of its own, on a machine where ``nproc``
+gives 8. Every command was
 pinned to two cores with ``taskset -c 0,1`` and timed with
 ``/usr/bin/time``, with ``PDK_ROOT=/opt/pdk``, ``PDK=ihp-sg13g2`` and an
 empty HOME. Each figure is from one run, and other simulations were running
@@ -52,9 +53,10 @@ below is on ``signoff/gmc_filter.toml``.
        together)
    * - primitives.toml: DRC, LVS, PEX, benches, fault
      - 4
-     - 0.83
-     - 0.60
-     - ``signoff run signoff/primitives.toml``
+     - 0.81
+     - 0.62
+     - ``signoff run signoff/primitives.toml``, timed again when the
+       dense rows and the 21 um array joined it (below)
    * - gmc_filter.toml: DRC, LVS, PEX
      - 6
      - not built yet
@@ -122,6 +124,13 @@ below is on ``signoff/gmc_filter.toml``.
      - not built yet
      - not built yet
      -
+
+The primitives' run was timed again in the landing that added the four
+dense rows and signed off the array at 21 um, with ``taskset -c 4,5`` and
+``/usr/bin/time``: 37.0 s of wall time and 48.9 s of CPU (faults 23 s,
+spec 13 s, drc 10 s, lvs and pex 7 s each, as signoff prints them), against
+the plan's budget of one minute on 2 cores. The other rows were not run
+again for that landing.
 
 The bench and Monte Carlo rows add up to 24.26 CPU and 12.69 wall minutes.
 The whole ``signoff run signoff/gmc_filter.toml``, which runs all of them

@@ -656,3 +656,113 @@ note. The other rows are not fixed and stand under ``design:sizing`` in
        copies run -2.0 to +5.5 % from target, and the cell draws 2.82 to
        4.77 uA.
      - ``python3 -m gmc_filter.sizing budget``.
+
+Area probe and review of the layout plan
+----------------------------------------
+
+Two probes ran before the layout was planned. One drew the library's rows
+of that time at the filter's device sizes and summed the gate area of each
+cell (P-7). The other simulated the filter's schematic with decks written
+apart from the project's benches (P-8). A fresh review then read the changed
+plan (floorplan, area budgets, dense row, noise, CI budgets and order of
+work) against the requirements and found R3-1 to R3-5. The probe decks are
+not kept in the project, so the figures of the failing cases cannot be
+rerun from here. No limit was eased. The steps named below are those of
+the plan's Order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - P-7
+     - Rows that draw each device on its own with end dummies come out at
+       6.5 to 9 times the summed outline of the kit's PCells. The OTA would
+       take 10,200 to 12,200 um2, the bias cell 17,200 to 18,600 and the
+       buffer 11,800 to 13,300, and the block about 96,000 um2 against
+       40,000.
+     - High
+     - The dense row of ``sg13g2_primitives/row.py``. The OTA's load,
+       tail and PMOS cascode groups drawn with it come to 1.44, 2.40 and
+       1.41 times their summed outline, and the bias cell's reference row
+       to 2.20. The bias cell and the buffer are reworked as circuits as
+       well.
+     - The four row goals of ``signoff run signoff/primitives.toml``
+       (at most 2.5) and ``tests/test_row.py``. The cell budgets come as
+       goals with the OTA (step 5), the bias cell and buffer (step 6) and
+       the block (step 7).
+   * - P-8
+     - The filter's input noise is 1.8 to 2.7 mVrms against the 500 uVrms
+       stretch row. A 3 ms THD transient at a 0.2 us step takes 147 s.
+       The attenuator fault (M2 at half width) fails THD at three corners,
+       and the plate-short fault leaves ripple monotonic but fails the
+       attenuation row.
+     - Medium (stretch row and CI time)
+     - A noise study that costs every lever before the OTA is laid out.
+       The THD record is sized by count and checked for settling.
+     - Not built yet. The THD bench and the attenuator fault come with
+       step 2, the noise bench and study with step 3, and the plate-short
+       fault with step 7.
+   * - R3-1
+     - The area budgets did not add up. Four OTAs fit under the array only
+       at about 4,160 um2 each with no channel, and the block came to about
+       41,000 um2 before wiring. Budgets kept as stretch rows would show an
+       overrun only when the block is assembled.
+     - High
+     - OTA 3,600 um2 in a 60 by 60 um outline, bias cell 4,000, buffer
+       3,000, a strip of about 134 by 80 um, and a block of about
+       34,600 um2. Each budget is a goal that lands with its cell.
+     - The frame and budgets are in ``gmc_filter/floorplan.py`` and
+       ``tests/test_floorplan.py``. Its two listed misses show that the
+       load and tail rows as drawn today (88 and 121 um long) do not fit
+       the 60 um outline in one row each, so the OTA must fold each group
+       into several rows (step 5). The goals land at steps 5 to 7.
+   * - R3-2
+     - The CI budgets could not hold. The faults need at least 12.6
+       minutes against 8, setup was missing, and every time was taken on
+       the schematic.
+     - High
+     - Faults 13 minutes, setup as a line of its own, the double-record
+       THD check kept outside CI, and a whole ``.ci/run`` timed on the
+       extracted block.
+     - The note on CI time. The THD parts and the whole-run timing come
+       with step 2 and again with step 7.
+   * - R3-3
+     - The order froze the unit cell and the OTA before the study that
+       would move them, and the OTA was to be extracted without the Metal5
+       sheet that four of the five OTAs sit under.
+     - High
+     - The unit stays at 21 um (a 23 um array leaves the block at about
+       38,600 um2 before wiring). The frame is fixed before any filter
+       cell is drawn, and the OTA is extracted with its cover.
+     - The 21 um array is signed off in ``signoff/primitives.toml`` and
+       ``tests/test_cap_array.py`` checks that the built array is at the
+       sizing's unit. The frame is in ``gmc_filter/floorplan.py``. The
+       OTA's extraction with its cover comes with step 5, and the
+       attenuation row after extraction with step 7.
+   * - R3-4
+     - The layout check gave each MIM cell to the innermost ring round it,
+       so a ring round an OTA under the array captured the cells above it
+       and reported a missing dummy ring on a correct block.
+     - High
+     - The check groups MIM cells into arrays by their grid, and gives
+       each array the smallest ring that holds all of it.
+     - The cases ``array_over_pair`` and ``array_over_ring`` (must pass)
+       and ``array_over_ring_dummy_cell_missing`` (must fail) in
+       ``tests/test_layout_rules.py``.
+   * - R3-5
+     - A row's end dummy that shares diffusion with a signal finger has a
+       terminal on a signal net, so LVS sees an extra device and the layout
+       check finds no dummy at that end.
+     - Medium
+     - A row ends in a diffusion on the ring's net or with a diffusion
+       break before the dummy, and the break is counted in the row's area.
+     - The tail row (source on vss at both ends) and the cascode row
+       (break before each dummy) pass drc and lvs in ``signoff run
+       signoff/primitives.toml``. The case ``row_dummy_shares_signal``
+       joins the cascode row's left dummy to its first signal finger and
+       must fail the layout check.
