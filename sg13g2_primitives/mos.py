@@ -24,6 +24,16 @@ def check(kind, w, l):
     return kit.positive_um("w", w), kit.positive_um("l", l)
 
 
+def gate_pad(rules):
+    """Side of the square Metal1 pad over a gate contact, of the least Metal1 area."""
+    return kit.dbu_to_um(kit.um_to_dbu(round(rules.rule("M1_d") ** 0.5 + 0.06, 2)))
+
+
+def gate_contact_y(rules, w):
+    """Height of the gate contact's centre above the bottom of a channel of width w."""
+    return round(w + rules.rule("M1_b") + gate_pad(rules) / 2 + 0.05, 3)
+
+
 def transistor(layout, kind, w, l, name=None):
     """A one-finger device whose gate poly runs up to a GatPoly to Metal1 via above the channel.
 
@@ -42,8 +52,8 @@ def transistor(layout, kind, w, l, name=None):
     # The via's own Metal1 is below the minimum Metal1 area, so a square pad of
     # that area is added; the pad keeps the Metal1 spacing from the source and
     # drain strips, which end at the channel's edge.
-    pad = kit.dbu_to_um(kit.um_to_dbu(round(rules.rule("M1_d") ** 0.5 + 0.06, 2)))
-    via_y = round(w + rules.rule("M1_b") + pad / 2 + 0.05, 3)
+    pad = gate_pad(rules)
+    via_y = gate_contact_y(rules, w)
     via = kit.pcell(layout, "via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
     via_x = round((gate_box.left + gate_box.right) / 2, 3)
     cell.insert(db.DCellInstArray(via.cell_index(), db.DTrans(via_x, via_y)))

@@ -105,7 +105,7 @@ def check(params):
     if len(set(names)) != len(names):
         raise RowError(f"group names repeat: {' '.join(names)}")
     rules = kit.Kit()
-    minimum_pitch = pad_size(rules) + rules.rule("M1_b")
+    minimum_pitch = mos.gate_pad(rules) + rules.rule("M1_b")
     for group in values["groups"]:
         if values["net"] == group["g"] and values["net"] in (group["d"], group["s"]):
             raise RowError(f"group {group['name']} has every terminal on {values['net']}: it would be a dummy")
@@ -209,11 +209,6 @@ def expand(sequence, members):
 
 
 # geometry from the kit's rules
-
-def pad_size(rules):
-    """Metal1 pad over a gate contact, square, of the least Metal1 area."""
-    return kit.dbu_to_um(kit.um_to_dbu(round(rules.rule("M1_d") ** 0.5 + 0.06, 2)))
-
 
 def contact_land(rules):
     """Least Activ height that holds a contact: the PCell widens a narrower finger to it at the contacts."""
@@ -389,13 +384,13 @@ def draw(layout, name, kind, net, groups, sections):
     router = Router(layout, top, rules)
     runs = layout_plan(values)
 
-    pad = pad_size(rules)
+    pad = mos.gate_pad(rules)
     metal1 = layout.layer(*rules.layer("Metal1"))
     poly = layout.layer(*rules.layer("GatPoly"))
     via = kit.pcell(layout, "via_stack", b_layer="GatPoly", t_layer="Metal1", vn_columns=1, vn_rows=1)
     via_poly = db.Region(via.begin_shapes_rec(poly)).bbox().to_dtype(layout.dbu)
     break_gap = max(rules.rule("Act_b"), rules.rule("pSD_b") if kind == "pmos" else 0.0)
-    lane_width = Router(layout, top, rules).width("Metal2")
+    lane_width = router.width("Metal2")
     lane_pitch = round(lane_width + rules.rule("Mn_b") + 0.01, 3)
     tallest = max(finger["w"] for run in runs for finger in run)
 
@@ -426,7 +421,7 @@ def draw(layout, name, kind, net, groups, sections):
             strips.append((net_name, box))
 
         # gate contacts above the channel, as in mos.py
-        via_y = round(w + rules.rule("M1_b") + pad / 2 + 0.05, 3)
+        via_y = mos.gate_contact_y(rules, w)
         for finger, gate in zip(run, poly_boxes):
             centre = round((gate.left + gate.right) / 2, 3)
             top.insert(db.DCellInstArray(via.cell_index(), db.DTrans(centre, via_y)))
@@ -502,7 +497,7 @@ def draw(layout, name, kind, net, groups, sections):
 
     # ring round everything, tied by Metal1 from the ring-net diffusions and the dummy gates
     content = top.dbbox()
-    landing = Router(layout, top, rules).width("Metal1") / 2
+    landing = router.width("Metal1") / 2
     lowest = min([y for (side, _), y in lane_y.items() if side == "below"], default=first_below)
     highest = max([y for (side, _), y in lane_y.items() if side == "above"], default=first_above)
     clear = rules.rule("M1_b")
