@@ -689,8 +689,8 @@ the plan's Order of work.
      - The dense row of ``sg13g2_primitives/row.py``. The OTA's load,
        tail and PMOS cascode groups drawn with it come to 1.44, 2.40 and
        1.41 times their summed outline, and the bias cell's reference row
-       to 2.20. The bias cell and the buffer are reworked as circuits as
-       well.
+       to 2.20. The bias cell and the buffer are still to be reworked as
+       circuits (step 6).
      - The four row goals of ``signoff run signoff/primitives.toml``
        (at most 2.5) and ``tests/test_row.py``. The cell budgets come as
        goals with the OTA (step 5), the bias cell and buffer (step 6) and

@@ -83,10 +83,9 @@ Metal1 by via stacks along all four sides. The dummy top plates are tied to
 the same sheet. Each active top plate has its own TopMetal2 track over the
 array to a TopMetal1 bus outside the ring, with C2 and C3 leaving at the top
 and C1 at the bottom. The top plate plus the TopMetal1 spacing (1.64 um)
-sets the pitch. At 15 um the kit's PCell draws a 15.12 um plate and the pitch
-is 16.76 um. At 21 um it draws a 20.16 um plate, smaller than the unit, and
-the pitch is 21.8 um. Either leaves room for four TopMetal2 tracks over each
-column.
+sets the pitch, which leaves room for four TopMetal2 tracks over each
+column. At 21 um ``make`` prints a pitch of 21.8 um, so the kit's PCell draws
+a top plate of 20.16 um there, smaller than the unit.
 
 .. list-table::
    :header-rows: 1
@@ -129,8 +128,9 @@ those runs are not kept, so any change to the routing needs a fresh sign-off
 run.
 
 Note that the tracks of the a and b halves run side by side near the centre
-line, so the extraction shows 14.9 fF between c1a and c1b and 18.4 fF between
-c3a and c3b. In the filter the two halves swing in opposite senses, which
+line, so the extracted netlist (``make build/extracted/cap_array.spice``,
+which runs ``signoff extract``) shows 14.9 fF between c1a and c1b and
+18.4 fF between c3a and c3b. In the filter the two halves swing in opposite senses, which
 adds each coupling once more to its side. The bench prints this case too
 (``diff_ratio_error_pct``): at tt C1a reads 2073.8 fF and C3a 1392.2 fF, a
 ratio 0.69 % below 3/2. The filter's model and its cross-check must take the
@@ -429,7 +429,8 @@ diffusion net, as in a series stack, form one chain, and chains with the
 same gate nets and the same labelled diffusion nets are fingers of one
 device. Two devices make a mirror when a gate net is also a source or
 drain, and a pair when they have two gate nets. Anything else is a device
-row, such as the OTA's load, tail and cascode rows. A ring round a single
+row, such as the OTA's load, tail and cascode rows. The bias reference row
+holds a diode and its copy, so it reads as a mirror. A ring round a single
 channel, as in the signed-off guard ring instances, holds no row and needs
 no dummies. In a pair, mirror or device row, every row of channels must
 begin and end with a dummy.

@@ -545,9 +545,9 @@ def worst(table, key, lowest=True):
 def area_um2(unit_um):
     """Area of the capacitor array drawn at this unit cell, with its dummy ring, guard ring and buses.
 
-    The kit's cmim PCell rounds its top plate down to a whole number of vias, so
-    the pitch does not follow the unit by a fixed margin, and the figure is
-    read from a drawn cell instead of a formula.
+    The kit's cmim PCell does not draw its top plate at a fixed margin from the
+    unit, and the top plate sets the pitch, so the figure is read from a drawn
+    cell instead of a formula.
     """
     with tempfile.TemporaryDirectory() as folder:
         path = os.path.join(folder, "cap_array.gds")
