@@ -14,7 +14,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benches import ngspice  # noqa: E402
+from benches import fft, ngspice  # noqa: E402
 from benches.runner import BenchError, assemble, options, read  # noqa: E402
 from gmc_filter import sizing  # noqa: E402
 
@@ -31,10 +31,13 @@ FIGURES = {
     "gmc_filter_response_tb": ("vtune_v", "edge_error_pct", "ripple_db", "attenuation_100k_db",
                                "supply_current_ua", "offset_mv", "psrr_db"),
     "gmc_filter_tuning_sweep_tb": ("tune_low_khz", "tune_high_khz"),
+    "gmc_filter_thd_tb": ("vtune_v", "thd_f0_hz", "record_periods"),
 }
 # Benches whose last op is the tuned point, where the rows are read. Between the checked start and that op,
 # the bisection and the sweep visit vtune far from the tuned point, where the common mode may drift.
-TUNED = ("gmc_filter_response_tb",)
+TUNED = ("gmc_filter_response_tb", "gmc_filter_thd_tb")
+# the differential output of the thd deck, written in its run folder
+RECORD = "thd_record.txt"
 
 
 def expand(text, depth=0):
@@ -127,6 +130,9 @@ def run(deck, header, netlist, vdd, folder):
     guess = ngspice.write_nodesets(os.path.join(start, "start.ic"), os.path.join(folder, "start.nodeset"))
 
     text = assemble(body, os.path.abspath(header), os.path.abspath(netlist), values + [f".include {guess}"])
+    stale = os.path.join(folder, "bench", RECORD)
+    if os.path.exists(stale):
+        os.remove(stale)
     figures = simulate(text, os.path.join(folder, "bench"), name)
     last = last_cm(figures, deck)
     left = [f"{node} {last[node]:.1f} mV" for node in NODES if last[node] > CM_WINDOW_MV]
@@ -134,6 +140,16 @@ def run(deck, header, netlist, vdd, folder):
         raise BenchError(f"at the tuned operating point the common mode is off vcm by {', '.join(left)} "
                          f"(limit {CM_WINDOW_MV:g} mV)")
     return figures, retried
+
+
+def distortion(figures, folder, deck):
+    """The record's THD figures; its fundamental and length are those that the deck printed."""
+    last = dict(figures)
+    found = fft.analyse(*fft.read(os.path.join(folder, "bench", RECORD)), last["thd_f0_hz"])
+    if found["record_periods"] != last["record_periods"]:
+        raise BenchError(f"{deck} recorded {last['record_periods']:g} periods, the record holds "
+                         f"{found['record_periods']}")
+    return [(name, float(value)) for name, value in found.items() if name != "record_periods"]
 
 
 def report(figures, deck):
@@ -156,7 +172,9 @@ def main(argv=None):
         args = options(__doc__.splitlines()[0], os.path.join("build", "filter_bench"), argv)
         figures, retried = run(args.deck, args.header, args.netlist, args.vdd, args.folder)
         result = report(figures, args.deck)
-    except (BenchError, ngspice.SimulationError) as error:
+        if "thd_f0_hz" in result:
+            result.update(distortion(figures, args.folder, args.deck))
+    except (BenchError, fft.RecordError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     result["nodeset_pairs"] = len(retried)

@@ -2,9 +2,10 @@
 * Gm follows vtune exponentially and is gm0 at 0.6 V; the capacitors are the 0.5 dB prototype's at gm0,
 * so the ripple-band edge is 30 kHz there. kvdd couples vdd into the differential output, offset adds
 * a fixed differential output offset, gm_scale moves the whole tuning range, and cm_drift moves the
-* common mode of every node pair by that many volts per volt of vtune away from 0.6 V.
+* common mode of every node pair by that many volts per volt of vtune away from 0.6 V. k3 makes the
+* differential output x + k3 x^3, where x is the differential voltage on v3.
 .subckt gmc_filter vinp vinn voutp voutn vtune vcm ibias vdd vss
-.param gm0=100n gm_scale=1 c1=1.6937058p cl=1.1636261p gcm=1u kvdd=0 vdd_nominal=1.2 offset=0 cm_drift=0
+.param gm0=100n gm_scale=1 c1=1.6937058p cl=1.1636261p gcm=1u kvdd=0 vdd_nominal=1.2 offset=0 cm_drift=0 k3=0
 
 * X1 and X3 into v1, X2 into vL, X4 and X5 into v3
 B1p vss v1p i = {gm_scale*gm0}*exp((v(vtune)-0.6)/0.25)*((v(vinp)-v(vinn)) - (v(v1p)-v(v1n)) - (v(vLp)-v(vLn)))
@@ -30,8 +31,8 @@ C3p v3p vss {c1}
 C3n v3n vss {c1}
 
 * unity output buffers
-Boutp voutp vss v = v(v3p) + {kvdd/2}*(v(vdd)-{vdd_nominal}) + {offset/2}
-Boutn voutn vss v = v(v3n) - {kvdd/2}*(v(vdd)-{vdd_nominal}) - {offset/2}
+Boutp voutp vss v = v(v3p) + {kvdd/2}*(v(vdd)-{vdd_nominal}) + {offset/2} + {k3/2}*(v(v3p)-v(v3n))*(v(v3p)-v(v3n))*(v(v3p)-v(v3n))
+Boutn voutn vss v = v(v3n) - {kvdd/2}*(v(vdd)-{vdd_nominal}) - {offset/2} - {k3/2}*(v(v3p)-v(v3n))*(v(v3p)-v(v3n))*(v(v3p)-v(v3n))
 
 * supply and bias loads
 Rsupply vdd vss 120k
