@@ -48,8 +48,14 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
        every corner and the faulted thd bench is run before the sizing is
        frozen. If no corner fails, the fault is a listed miss. The pairs
        are never moved toward weak inversion to catch it.
-     - Not built yet (signoff's faults check, and a sizing test against
-       the thd bench at tt).
+     - Signoff's faults check runs ``attenuator_m2_half`` and the fault
+       fails the THD row at tt, ff_cold, ss_cold and sf_cold (2.64 % at
+       ff_cold). The sizing's faulted candidate predicts the same four
+       corners, 1.0 to 1.2 times the bench's THD (the filter note, The
+       attenuator fault). The sizing test against the thd bench at tt is
+       not written, because it would add a faulted sizing run and a thd
+       run (about 45 s) to the unit tests, which must stay within 4
+       minutes.
    * - DR-3
      - With the top plate of C1a joined to that of C3a and Gm retuned,
        the response is monotonic, so the ripple read to the -0.5 dB edge

@@ -382,3 +382,156 @@ vtune = 0, where the tails carry a few nA and the CMFB has no current to
 work with. The filter is never tuned there (the tuned vtune is 0.30 to
 0.52 V), but a bench that runs at the ends, such as the start-up bench
 with vtune held, must expect it.
+
+Distortion
+----------
+
+``xschem/gmc_filter_thd_tb.sch`` drives the filter with 400 mVppd
+differential at 10 kHz (100 mV on each side, in opposite phase about vcm),
+with 0.5 pF on each output. ``benches/filter_bench.py`` checks the
+operating point and tunes vtune as it does for the response bench. The deck
+then runs a transient for 4 periods of settling and 8 recorded periods, with
+the step held at 0.5 us (200 points a period), and ngspice's ``linearize``
+puts the differential output on that grid. The deck writes 1600 points,
+starting one step after the settling periods, because ngspice keeps no point
+before the start of the record and the first point of ``linearize`` is off
+by about 2e-4 of the amplitude. The transient runs 4 steps past the record
+for the same reason at its end.
+
+``benches/fft.py`` reads the record and fails unless it holds a whole
+number of periods at equal steps. Because the record is coherent, a
+rectangular window puts harmonic k on bin 8k of the FFT with no leakage.
+THD is taken from harmonics 2 to 9. The script also fails when the last two
+periods differ by more than 1e-4 of the fundamental's amplitude, so a record
+that has not settled is never read.
+
+These figures come from ``signoff sim signoff/gmc_filter.toml thd
+--schematic`` on commit 900f897.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vtune (V)
+     - Output amplitude (mV)
+     - THD (%)
+     - HD3 (dB)
+     - Settling of the last period
+   * - tt
+     - 0.377
+     - 92.2
+     - 0.282
+     - -51.0
+     - 3.6e-7
+   * - ss_hot
+     - 0.515
+     - 89.6
+     - 0.136
+     - -57.3
+     - 2.8e-7
+   * - ff_cold
+     - 0.302
+     - 91.4
+     - 0.595
+     - -44.5
+     - 4.3e-7
+   * - ss_cold
+     - 0.453
+     - 92.9
+     - 0.345
+     - -49.2
+     - 2.7e-7
+   * - ff_hot
+     - 0.297
+     - 86.4
+     - 0.205
+     - -53.8
+     - 4.2e-7
+   * - sf_cold
+     - 0.411
+     - 92.6
+     - 0.425
+     - -47.4
+     - 3.1e-7
+
+The THD row (at most 1 %) is met at the six corners on the schematic, with
+the least room at ff_cold (0.595 %). The third harmonic is the largest at
+every corner. The even harmonics read -152 to -162 dB, which is the
+numerical floor of a symmetric netlist. As the plan expects, the distortion
+sits at the cold corners, where the tuned tails are smallest and the pairs
+run at the highest gm/ID. The sizing's fit of one OTA's DC transfer
+(``HD3 %`` in the tables of ``gmc_filter/sizing.py``) gives 0.12 to 0.68 %
+over the same corners, 0.8 to 1.2 times the filter's THD.
+
+A corner costs about 26 s of CPU (155 s for the six corners, 84 s of wall
+time on 2 cores). The record was checked twice:
+
+* ngspice's own ``fourier`` runs in the same deck on the last period of the
+  transient, with harmonics 2 to 9. It reads 0.2817 % at tt against 0.2817 %
+  from ``benches/fft.py``, and agrees within 0.001 percentage points at the
+  other corners.
+  ``tests/test_fft.py`` repeats the comparison at tt within 2 %.
+* ``python3 benches/studies/thd_record.py tt ff_cold`` runs the deck again
+  with twice the record (16 periods) at half the step (400 points a period).
+  It read 0.2815 % at tt and 0.5942 % at ff_cold, against 0.2817 % and
+  0.5947 % from the bench, so the bench reads 0.09 % (relative) high at both
+  corners. The study ran outside CI on commit 900f897 and took 166 s of CPU
+  for the two corners.
+
+The attenuator fault
+--------------------
+
+The planted fault ``tests/faults/attenuator_m2_half.patch`` draws M2 of
+every attenuator (the five OTAs and the bias cell's replica channel) at the
+width of M1. The attenuator's gain rises by about 1.6, so the filter tunes
+to a lower vtune and about half the tail current, and each pair sees a
+larger swing at a higher gm/ID. ``signoff run signoff/gmc_filter.toml --only
+faults`` planted it and ran the thd bench at the six corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vtune (V)
+     - THD with the fault (%)
+     - Without (%)
+     - One OTA's HD3 with the fault, by the sizing (%)
+   * - tt
+     - 0.303
+     - 1.22
+     - 0.28
+     - 1.40
+   * - ss_hot
+     - 0.377
+     - 0.50
+     - 0.14
+     - 0.48
+   * - ff_cold
+     - 0.252
+     - 2.64
+     - 0.59
+     - 3.17
+   * - ss_cold
+     - 0.388
+     - 1.63
+     - 0.34
+     - 1.86
+   * - ff_hot
+     - 0.139
+     - 0.75
+     - 0.20
+     - 0.73
+   * - sf_cold
+     - 0.351
+     - 1.89
+     - 0.42
+     - 2.24
+
+The fault fails the THD row at four corners (tt, ff_cold, ss_cold and
+sf_cold), so signoff's faults check catches it. The last column is the
+sizing's HD3 of one OTA for the ``attenuator_m2_half`` candidate, which is
+the chosen design with the same change. It comes from ``size_all`` on that
+candidate and on the chosen design at the six corners, the two tables that
+``python3 -m gmc_filter.sizing study`` prints for them (the rest of the
+study was not run for this note). The prediction is 1.0 to 1.2 times the
+bench's THD and finds the same four failing corners.

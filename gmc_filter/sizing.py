@@ -102,6 +102,14 @@ def variant(name, notes, **changes):
     return candidate(name, notes=notes, **dict(CHOSEN_SIZES, **changes))
 
 
+def attenuator_m2_half(chosen=CHOSEN):
+    """The design as the planted fault draws it, with M2 of the attenuator at the width of M1."""
+    sizes = dict(chosen.sizes)
+    sizes["attenuator_m2"] = dict(sizes["attenuator_m2"], w=sizes["attenuator_m2"]["w"] / 2)
+    return replace(chosen, name=f"{chosen.name}_attenuator_m2_half", sizes=sizes,
+                   notes="M2 of the attenuator at half width, the planted fault")
+
+
 # netlist
 
 def environment():
@@ -1489,6 +1497,7 @@ STUDY = [
     variant("wide_cascode_p", "a 16/2 um PMOS cascode", load=(5.0, 5.0, 1), cascode_p=(16.0, 2.0), cmfb=(0.3, 1.0)),
     variant("small_cmfb", "a 0.3/1 um CMFB pair", cmfb=(0.3, 1.0)),
     CHOSEN,
+    attenuator_m2_half(),
     variant("pair_0p5", "a 0.5/10 um pair", pair=(0.5, 10.0, 1)),
     variant("pair_1p0", "a 1/10 um pair", pair=(1.0, 10.0, 1)),
     variant("attenuator_8um", "a 0.15/8 um attenuator", attenuator=(0.15, 8.0)),
