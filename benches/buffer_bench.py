@@ -19,11 +19,16 @@ WAVEFORMS = "buffer_tran.txt"
 VECTORS = 3
 DECK_FIGURES = ("cm_error_mv", "gain_10k_db", "cin_ff", "gin_ns", "supply_ua")
 
-# one period of the 10 kHz input, after the first two sampling periods
-START_S = 10e-6
-STOP_S = 110e-6
+# Half a period of the 10 kHz input from the start. The buffer's start-up is over well before
+# the first sample at 5 us, and the deck's record ends at 50 us.
+START_S = 0.0
+STOP_S = 50e-6
 # the connected window that ends on the first crest of the input
 CREST_S = 25e-6
+
+# A dead buffer leaves both copies near vcm, which reads as a perfect settling error, so the run
+# fails unless the fixed-load copy follows the input to within this share of its peak.
+FOLLOW_LIMIT_PCT = 50.0
 
 
 def held_figures(path):
@@ -35,6 +40,10 @@ def held_figures(path):
     if not window.any():
         raise BenchError(f"{path} holds no point between {START_S:g} and {STOP_S:g} s")
     peak = float(abs(source[window]).max())
+    following = held_samples.held_error(time, fixed, source, START_S, STOP_S, peak)
+    if following["error_pct"] > FOLLOW_LIMIT_PCT:
+        raise BenchError(f"the fixed-load copy does not follow the input: {following['error_pct']:.4g} % of its peak "
+                         f"at {following['worst_time_s']:.6g} s, at most {FOLLOW_LIMIT_PCT:g} %")
     against_input = held_samples.held_error(time, held, source, START_S, STOP_S, peak)
     against_fixed = held_samples.held_error(time, held, fixed, START_S, STOP_S, peak)
     tau = held_samples.settling_tau(time, held, fixed, CREST_S - held_samples.HOLD, CREST_S)

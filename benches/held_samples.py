@@ -143,14 +143,15 @@ def settling_tau(time, held, reference, window_start, window_end):
     """Time constant of |held - reference| inside one connected window, from a fit of its logarithm.
 
     The fit runs from the first point at or below FIT_UPPER of the window's first error to the
-    last point before the error first drops below FIT_LOWER of it. The drift of the reference
-    enters the fit too, so the window should sit near a crest of the input.
+    last point before the error first drops below FIT_LOWER of it or changes sign. The drift of
+    the reference enters the fit too, so the window should sit near a crest of the input.
     """
     time, held, reference = waveforms(time, held, reference)
     inside(time, window_start, window_end)
     chosen = (time >= window_start) & (time <= window_end)
     times = time[chosen]
-    errors = np.abs(held[chosen] - reference[chosen])
+    signed = held[chosen] - reference[chosen]
+    errors = np.abs(signed)
     if len(errors) < 2 or errors[0] == 0:
         raise HeldSampleError(f"no error to settle in {window_start:.6g} to {window_end:.6g} s")
 
@@ -160,8 +161,13 @@ def settling_tau(time, held, reference, window_start, window_end):
         raise HeldSampleError(f"error does not fall to {FIT_UPPER:.0%} of its first value "
                               f"in {window_start:.6g} to {window_end:.6g} s")
     begin = below_upper[0]
-    below_lower = np.flatnonzero(errors[begin:] < FIT_LOWER * errors[0])
-    end = begin + below_lower[0] if len(below_lower) else len(errors)
+
+    # A coarse time step can jump across the FIT_LOWER band where an overshooting error crosses
+    # zero, so the fit also stops at the first change of sign rather than run on into the overshoot.
+    below = errors[begin:] < FIT_LOWER * errors[0]
+    crossed = np.sign(signed[begin:]) != np.sign(signed[begin])
+    ended = np.flatnonzero(below | crossed)
+    end = begin + ended[0] if len(ended) else len(errors)
     if end - begin < FIT_POINTS:
         raise HeldSampleError(f"{end - begin} points between {FIT_UPPER:.0%} and {FIT_LOWER:.0%} "
                               f"of the first error, at least {FIT_POINTS} needed")

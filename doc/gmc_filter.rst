@@ -308,10 +308,48 @@ to its output for the last 2.4 us of every 5 us. A bench stand-in for the
 bias cell, an ideal 100 nA from vdd into a copy of the reference diode on ``vbn``, is drawn
 apart so that the bias cell can replace it. The control script in the
 schematic prints the figures below with the inputs at vcm, then runs a
-transient of 110 us with 10 kHz at 400 mVppd differential and writes the
-waveforms. ``benches/buffer_bench.py`` assembles and runs the deck at one
-corner (with 0.5 pF at the corner's MIM value), and judges the held samples
-from 10 to 110 us with ``benches/held_samples.py``.
+transient of 50 us at a fixed 5 ns step with 10 kHz at 400 mVppd
+differential and writes the waveforms. ``benches/buffer_bench.py``
+assembles and runs the deck at one corner (with 0.5 pF at the corner's MIM
+value), and judges the held samples from 0 to 50 us with
+``benches/held_samples.py``. The run fails when the fixed-load copy misses
+the input by more than half its peak, because a dead buffer leaves both
+copies at vcm and would read a perfect settling error.
+
+Half a period of the input is enough. The held error follows the input's
+slope, so it is largest at the zero crossings (0.747 % at tt) and smallest
+at the crests (0.044 %), and the two sides of the bench are the same, so
+each sample of the second half period mirrors one of the first. The first
+sample, at 5 us, already agrees with the sample one period later to within
+5e-5 percentage points. We checked the short record once against the long
+one it replaced (110 us at a 2 ns step, samples from 10 to 110 us), both
+run with ``benches/buffer_bench.py`` at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - held_error_pct
+     - settling_error_pct
+     - settling_tau_ns
+     - CPU (s)
+   * - 110 us at 2 ns
+     - 0.747396
+     - 0.0031776
+     - 24.70
+     - 123
+   * - 50 us at 5 ns
+     - 0.747395
+     - 0.0031774
+     - 23.74
+     - 23
+
+The fitted time constant moves by 4 %, and re-fitting the long run's crest
+window on grids shifted by a fraction of a step moves it by as much
+(22.6 to 24.7 ns at 2 ns, 22.2 to 25.9 ns at 5 ns), so it is a rough figure
+at either step. At a 10 ns step the fit jumped across the 1 % band where the
+error crosses zero and read 441 ns, so ``settling_tau`` also ends its fit at
+the first change of sign.
 
 .. list-table::
    :header-rows: 1
@@ -334,9 +372,9 @@ from 10 to 110 us with ``benches/held_samples.py``.
      - time constant fitted to the error against the fixed-load copy in the
        window that ends on the first crest
 
-The figures below come from ``signoff run signoff/gmc_filter.toml``, which runs
-the runner at each corner through the project's own stretch rows ``buffer_*``
-(``build/signoff/gmc_filter/spec/buffer``).
+The figures below come from ``signoff sim signoff/gmc_filter.toml buffer
+--schematic`` on the sources of commit a700eb9, which runs the runner at each corner
+through the project's own stretch rows ``buffer_*``.
 
 .. list-table::
    :header-rows: 1
@@ -348,7 +386,7 @@ the runner at each corner through the project's own stretch rows ``buffer_*``
    * - tt
      - 0.75
      - 0.0032
-     - 24.7
+     - 23.7
    * - ss_hot
      - 1.10
      - 0.0036
@@ -356,19 +394,19 @@ the runner at each corner through the project's own stretch rows ``buffer_*``
    * - ff_cold
      - 0.53
      - 0.0029
-     - 20.2
+     - 21.9
    * - ss_cold
      - 0.67
      - 0.0035
-     - 22.7
+     - 24.5
    * - ff_hot
      - 0.89
      - 0.0030
-     - 26.3
+     - 27.6
    * - sf_cold
      - 0.60
      - 0.0032
-     - 21.6
+     - 23.1
 
 The held error against the input is the buffer's phase lag at 10 kHz, about
 2 pi times 10 kHz times the loop time constant. Against the fixed-load copy
@@ -380,9 +418,10 @@ first stage meanwhile charges the Miller capacitor, so the error overshoots
 (by 18 % of the step at tt) and returns with the loop time constant. At tt the
 error is below 0.04 mV 1.4 us after the load connects. The fitted
 ``settling_tau_ns`` covers the fast part only and ends where the error
-crosses zero, so it reads 0.68 to 0.89 of the load time constant in the
-table above. The test
-that compares the two within 20 % is a listed miss.
+crosses zero. At tt it reads 23.7 ns against 31.7 ns for 0.5 pF over the gm
+of the output devices (a ratio of 0.75), and the test that compares the two
+within 20 % is a listed miss. It runs on one 5 us switching period of the
+real buffer at tt that ends on the crest window, not on the whole bench.
 
 The buffer's sampled noise on its load is not computed yet.
 

@@ -1,24 +1,27 @@
+import contextlib
 import math
 import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import jinja2
+import numpy as np
 import pytest
 
 import bench_runs
 from bench_runs import CORNERS, RUNNER_ENVIRONMENT, header, printed
-from benches import buffer_bench
+from benches import buffer_bench, held_samples, ngspice
 from conftest import ROOT, kit_environment
-from gmc_filter import buffer
+from gmc_filter import buffer, sizing
 
 ROOT = Path(ROOT)
 RUNNER = ROOT / "benches" / "buffer_bench.py"
 DECK = ROOT / "build" / "benches" / "buffer_tb.spice"
 NETLIST = ROOT / "build" / "spice" / "out_buffer.spice"
+IDEAL = ROOT / "tests" / "cases" / "buffer_ideal.spice"
+DEAD = ROOT / "tests" / "cases" / "buffer_dead.spice"
 PORTS = "inp inn outp outn vbn vcm vdd vss"
 
 CM_AGREEMENT_MV = 1.0
@@ -36,67 +39,236 @@ def bench(deck, folder, netlist=NETLIST, corner="tt"):
     return bench_runs.run(RUNNER, deck, folder, netlist, corner)
 
 
-def operating_point(folder):
+# the ideal buffer's closed form
+
+# The answers below assume the bench's switches, their timing and its input as they are drawn.
+DRAWN = [".model swbench sw vt=0.5 vh=0.1 ron=1k roff=1e9", "Vinp inp vcm 0 ac 0.5 sin(0 0.1 10k 0 0 0)",
+         "Vcon con 0 pulse(0 1 2.6u 1n 1n 2.398u 5u)", "Vres res 0 pulse(0 1 2n 1n 1n 2.59u 5u)"]
+RON = 1e3
+ROFF = 1e9
+PEAK = 0.2
+OMEGA = 2 * math.pi * 10e3
+PERIOD = 5e-6
+HOLD = 2.4e-6
+GUARD = 10e-9
+
+# The connect switch closes when its control passes vt + vh, 0.6 ns into the 1 ns edge.
+CONNECT_DELAY = 0.6e-9
+
+# held samples of the runner, from 0 to 50 us
+SAMPLES = PERIOD * np.arange(1, 11) - GUARD
+
+# what buffer_ideal.spice draws besides its output conductance
+OFFSET_MV = 1.0
+INPUT_NS = 1.0
+INPUT_FF = 20.0
+SUPPLY_OHM = 1.2e6
+
+
+def ideal_figures(conductance, corner):
+    """The bench's figures for a buffer whose outputs are a conductance to the input plus offset.
+
+    Each copy is a single pole on its load. The held copy sees the switch's on-resistance in series
+    and the open reset switch's leak to vcm, and starts from vcm at every connection.
+    """
+    load = buffer.LOAD_F * sizing.MIM_SCALE[corner.get("cap")]
+    series = 1 / (1 / conductance + RON)
+    held_gain = series / (series + 1 / ROFF + 1j * OMEGA * load)
+    fixed_gain = conductance / (conductance + 1j * OMEGA * load)
+    held_tau = load / (series + 1 / ROFF)
+    fixed_tau = load / conductance
+
+    def steady(gain, time):
+        return np.imag(gain * PEAK * np.exp(1j * OMEGA * time))
+
+    connects = SAMPLES + GUARD - HOLD + CONNECT_DELAY
+    held = steady(held_gain, SAMPLES) - steady(held_gain, connects) * np.exp(-(SAMPLES - connects) / held_tau)
+    fixed = steady(fixed_gain, SAMPLES) - steady(fixed_gain, 0.0) * np.exp(-SAMPLES / fixed_tau)
+    source = PEAK * np.sin(OMEGA * SAMPLES)
+    return {"cm_error_mv": OFFSET_MV, "supply_ua": corner["vdd"] / SUPPLY_OHM * 1e6, "gin_ns": INPUT_NS,
+            "cin_ff": INPUT_FF, "gain_10k_db": 20 * math.log10(abs(fixed_gain)),
+            "held_error_pct": 100 * float(np.abs(held - source).max()) / PEAK,
+            "settling_error_pct": 100 * float(np.abs(held - fixed).max()) / PEAK,
+            "settling_tau_ns": held_tau * 1e9}
+
+
+def ideal_netlist(folder, conductance):
+    text = IDEAL.read_text()
+    assert "gout=20u" in text
+    path = folder / "buffer_ideal.spice"
+    path.write_text(text.replace("gout=20u", f"gout={conductance:g}"))
+    return path
+
+
+def test_deck_is_drawn_as_the_closed_form_assumes(built):
+    lines = DECK.read_text().splitlines()
+    assert [line for line in DRAWN if line not in lines] == []
+
+
+# The fast buffer settles 94 time constants before every sample and the slow one only five, so
+# the second also checks the sample instants. At ss_hot the corner's load and vdd reach the deck.
+@pytest.mark.parametrize("conductance, corner", [(20e-6, "tt"), (20e-6, "ss_hot"), (1e-6, "tt")],
+                         ids=["fast_tt", "fast_ss_hot", "slow_tt"])
+def test_ideal_buffer_figures(built, tmp_path, conductance, corner):
+    figures = printed(bench(DECK, tmp_path, ideal_netlist(tmp_path, conductance), corner))
+    expected = ideal_figures(conductance, CORNERS[corner])
+    for name in ("cm_error_mv", "supply_ua", "gin_ns", "cin_ff", "gain_10k_db", "held_error_pct",
+                 "settling_error_pct"):
+        assert figures[name] == pytest.approx(expected[name], rel=1e-3), name
+
+    # the slow buffer's fixed copy still moves during the fit, so only the fast fit has a closed form
+    if conductance > 10e-6:
+        assert figures["settling_tau_ns"] == pytest.approx(expected["settling_tau_ns"], rel=0.01)
+
+
+def test_dead_buffer_fails_the_run(built, tmp_path):
+    result = bench(DECK, tmp_path, DEAD)
+    assert result.returncode != 0
+    assert "does not follow the input" in result.stderr and "99.9" in result.stderr
+
+
+# the follow check on written waveforms
+
+def write_waveforms(path, follow, tau=25e-9, step=10e-9):
+    """Input, a fixed copy at `follow` times the input, and a held copy reset every period that settles on it."""
+    time = np.arange(round(buffer_bench.STOP_S / step) + 1) * step
+    source = PEAK * np.sin(OMEGA * time)
+    fixed = follow * source
+    since = (time - (PERIOD - HOLD)) % PERIOD
+    held = np.where(since < HOLD, fixed * (1 - np.exp(-since / tau)), 0.0)
+    np.savetxt(path, np.column_stack([time, source, time, fixed, time, held]), fmt="%.10e")
+    return path
+
+
+def test_fixed_copy_just_inside_the_follow_limit(tmp_path):
+    figures = dict(buffer_bench.held_figures(str(write_waveforms(tmp_path / "buffer_tran.txt", 0.505))))
+    assert figures["held_error_pct"] == pytest.approx(49.5, abs=0.1)
+    assert figures["settling_tau_ns"] == pytest.approx(25, rel=0.02)
+
+
+def test_fixed_copy_just_past_the_follow_limit(tmp_path):
+    with pytest.raises(buffer_bench.BenchError, match="does not follow the input: 50.5 %"):
+        buffer_bench.held_figures(str(write_waveforms(tmp_path / "buffer_tran.txt", 0.495)))
+
+
+def test_held_figures_fail_on_missing_file(tmp_path):
+    with pytest.raises(buffer_bench.BenchError):
+        buffer_bench.held_figures(str(tmp_path / "buffer_tran.txt"))
+
+
+# the real buffer against its own operating point
+
+@contextlib.contextmanager
+def kit():
     with pytest.MonkeyPatch.context() as patch:
         for name, value in kit_environment().items():
             patch.setenv(name, value)
-        corner = CORNERS["tt"]
-        figures = buffer.run_corner(buffer.CHOSEN, corner, str(folder))
-        return buffer.corner_figures(buffer.CHOSEN, corner, figures, buffer.pelgrom())
+        yield
 
 
 @pytest.fixture(scope="module")
-def runs(built, tmp_path_factory):
-    """The bench at tt, the same bench without the stand-in's ibias, and the buffer's own operating point."""
-    folder = tmp_path_factory.mktemp("buffer")
-    dead = folder / "buffer_no_ibias_tb.spice"
+def alone(tmp_path_factory):
+    """The buffer's own figures at tt, from its operating-point deck."""
+    corner = CORNERS["tt"]
+    with kit():
+        printout = buffer.run_corner(buffer.CHOSEN, corner, str(tmp_path_factory.mktemp("buffer_op")))
+        return buffer.corner_figures(buffer.CHOSEN, corner, printout, buffer.pelgrom())
+
+
+def bench_operating_point(folder):
+    """cm_error_mv of the bench's circuit on the real buffer at tt, its control block cut after the operating point."""
     lines = DECK.read_text().splitlines()
-    kept = [line for line in lines if not line.lower().startswith("ibias ")]
-    assert len(kept) == len(lines) - 1, "the bench has no single ibias source to remove"
-    dead.write_text("\n".join(kept) + "\n")
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        healthy = pool.submit(bench, DECK, folder / "healthy")
-        unbiased = pool.submit(bench, dead, folder / "dead")
-        point = pool.submit(operating_point, folder / "op")
-        return {"bench": healthy.result(), "dead": unbiased.result(), "op": point.result()}
+    control = lines.index(".control")
+    printing = [index for index in range(control, len(lines)) if lines[index].startswith("print cm_error_mv")]
+    assert len(printing) == 1, "the bench prints cm_error_mv other than once"
+    text = buffer_bench.assemble("\n".join(lines[:printing[0] + 1] + [".endc", ".end"]),
+                                 str(header(folder, CORNERS["tt"])), str(NETLIST),
+                                 [f".param vdd={CORNERS['tt']['vdd']}", f".param cload={buffer.LOAD_F:g}"])
+    deck = folder / "buffer_op_tb.spice"
+    deck.write_text(text)
+    with kit():
+        return ngspice.run(str(deck), str(folder / "run"))["cm_error_mv"]
 
 
-# the bench against the buffer's own operating point
-
-def test_common_mode_error_matches_operating_point(runs):
-    bench_mv = printed(runs["bench"])["cm_error_mv"]
-    alone_mv = runs["op"]["cm_error_v"] * 1e3
+def test_common_mode_error_matches_operating_point(built, alone, tmp_path):
+    bench_mv = bench_operating_point(tmp_path)
+    alone_mv = alone["cm_error_v"] * 1e3
     assert abs(bench_mv - alone_mv) <= CM_AGREEMENT_MV, f"bench {bench_mv:.3f} mV, buffer alone {alone_mv:.3f} mV"
 
 
-@pytest.mark.xfail(strict=False, reason="after the load is connected the error overshoots by about 18 % "
-                   "(charge that the first stage puts on the Miller capacitor during the fast phase), so the fit "
-                   "from 30 % to 1 % ends at the zero crossing, and the output device is in large signal: the bench "
-                   "reads about 0.73 of 0.5 pF over gm of the output devices at every corner")
-def test_settling_tau_matches_output_transconductance(runs):
-    tau_ns = printed(runs["bench"])["settling_tau_ns"]
-    expected_ns = buffer.LOAD_F / runs["op"]["output_gm_s"] * 1e9
-    assert abs(tau_ns / expected_ns - 1) <= TAU_AGREEMENT, f"bench {tau_ns:.1f} ns, 0.5 pF over gm {expected_ns:.1f} ns"
+# the crest window alone
+
+# The fit needs only the connected window that ends on the crest, so the crest deck runs the one
+# switch period that holds it. The input sine is advanced by the periods skipped, which makes the
+# deck start as the bench does at 20 us, and the record is moved back there before the fit.
+SKIPPED_S = buffer_bench.CREST_S - held_samples.PERIOD
 
 
-def test_settling_tau_is_not_the_loop_time_constant(runs):
-    tau_ns = printed(runs["bench"])["settling_tau_ns"]
-    loop_ns = runs["op"]["tau_s"] * 1e9
-    assert tau_ns < loop_ns / 2, f"bench {tau_ns:.1f} ns against the loop's {loop_ns:.1f} ns"
+def crest_deck(text):
+    """The bench's circuit with its input advanced by SKIPPED_S and one period of its own transient."""
+    lines = text.splitlines()
+    control = lines.index(".control")
+    source = DRAWN[1]
+    assert lines[:control].count(source) == 1, "the bench's input is not drawn as assumed"
+    periods = SKIPPED_S / held_samples.PERIOD
+    assert abs(periods - round(periods)) < 1e-9, "the crest window is not a whole number of periods in"
+    phase = math.degrees(OMEGA * SKIPPED_S) % 360
+    body = [f"{line[:-2]}{phase:g})" if line == source else line for line in lines[:control]]
+
+    runs = [index for index in range(control, len(lines)) if lines[index].split()[:1] == ["tran"]]
+    assert len(runs) == 1, "the bench runs other than one transient"
+    words = lines[runs[0]].split()
+    assert len(words) == 5, f"unexpected transient line {lines[runs[0]]!r}"
+    tran = f"tran {words[1]} {held_samples.PERIOD:g} 0 {words[4]}"
+    end = lines.index(".endc")
+    return "\n".join(body + [".control", tran, *lines[runs[0] + 1:end], ".endc", ".end", ""])
 
 
-def test_healthy_bench_settles(runs):
-    figures = printed(runs["bench"])
-    assert figures["settling_error_pct"] < 0.5
-    assert figures["held_error_pct"] < 100
+@pytest.fixture(scope="module")
+def crest_tau_ns(built, tmp_path_factory):
+    """settling_tau_ns of the real buffer at tt, fitted as the runner fits it, from the crest deck."""
+    folder = tmp_path_factory.mktemp("buffer_crest")
+    deck = folder / "buffer_crest_tb.spice"
+    deck.write_text(buffer_bench.assemble(crest_deck(DECK.read_text()), str(header(folder, CORNERS["tt"])),
+                                          str(NETLIST), [f".param vdd={CORNERS['tt']['vdd']}",
+                                                         f".param cload={buffer.LOAD_F:g}"]))
+    with kit():
+        ngspice.run(str(deck), str(folder / "run"))
+    time, (source, fixed, held) = held_samples.read_wrdata(str(folder / "run" / buffer_bench.WAVEFORMS),
+                                                           buffer_bench.VECTORS)
+    time = time + SKIPPED_S
+    assert np.interp(buffer_bench.CREST_S, time, source) == pytest.approx(PEAK, rel=1e-3), "the record misses the crest"
+    return held_samples.settling_tau(time, held, fixed, buffer_bench.CREST_S - held_samples.HOLD,
+                                     buffer_bench.CREST_S) * 1e9
 
 
-def test_bench_without_ibias_reads_a_dead_buffer(runs):
-    result = runs["dead"]
-    if result.returncode == 0:
-        assert printed(result)["held_error_pct"] >= 100
-    else:
-        assert "error:" in result.stderr
+def test_crest_deck_runs_one_period_of_the_bench(built):
+    lines = crest_deck(DECK.read_text()).splitlines()
+    assert "Vinp inp vcm 0 ac 0.5 sin(0 0.1 10k 0 0 72)" in lines
+    assert "tran 5n 5e-06 0 5n" in lines
+    assert [line for line in lines if line.startswith(("op", "ac ", "print"))] == []
+    assert lines[-3:] == ["wrdata buffer_tran.txt input_d fixed_d held_d", ".endc", ".end"]
+
+
+def test_crest_deck_fails_on_a_moved_input(built):
+    text = DECK.read_text().replace(DRAWN[1], DRAWN[1].replace(" 0 0 0)", " 0 0 90)"))
+    with pytest.raises(AssertionError, match="not drawn as assumed"):
+        crest_deck(text)
+
+
+@pytest.mark.xfail(strict=True, reason="After the load is connected the error falls at a nearly steady rate and "
+                   "overshoots by about 20 % of its first value, so the fit runs from 30 % only to the zero crossing "
+                   "117 ns in. At tt the crest deck reads 23.7 ns, which is 0.75 of 0.5 pF over gm of the output "
+                   "devices (31.7 ns).")
+def test_settling_tau_matches_output_transconductance(crest_tau_ns, alone):
+    expected_ns = buffer.LOAD_F / alone["output_gm_s"] * 1e9
+    assert abs(crest_tau_ns / expected_ns - 1) <= TAU_AGREEMENT, \
+        f"bench {crest_tau_ns:.1f} ns, 0.5 pF over gm {expected_ns:.1f} ns"
+
+
+def test_settling_tau_is_not_the_loop_time_constant(crest_tau_ns, alone):
+    loop_ns = alone["tau_s"] * 1e9
+    assert crest_tau_ns < loop_ns / 2, f"bench {crest_tau_ns:.1f} ns against the loop's {loop_ns:.1f} ns"
 
 
 # the runner
@@ -149,11 +321,6 @@ def test_runner_needs_a_corner():
     result = subprocess.run([sys.executable, str(RUNNER), str(DECK)], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     assert result.returncode != 0 and "no corner" in result.stderr
-
-
-def test_held_figures_fail_on_missing_file(tmp_path):
-    with pytest.raises(buffer_bench.BenchError):
-        buffer_bench.held_figures(str(tmp_path / "buffer_tran.txt"))
 
 
 def test_assemble_puts_models_and_values_first():

@@ -103,6 +103,16 @@ def test_settling_fit_needs_five_points(errors, fits):
             settling_tau(*arguments)
 
 
+# A 50 ns decay sampled every 10 ns down to 5 %, then an overshoot that the step reaches
+# without a point inside the 1 % band. Past the sign change the fit would read the overshoot.
+@pytest.mark.parametrize("sign", [1, -1], ids=["positive_first", "negative_first"])
+def test_settling_fit_stops_where_the_error_changes_sign(sign):
+    time = np.arange(20) * 10e-9
+    errors = np.where(time <= 150e-9, np.exp(-time / 50e-9), -0.05 - 0.01 * (time - 160e-9) / 10e-9)
+    fitted = settling_tau(time, sign * errors, np.zeros(len(time)), 0, time[-1])
+    assert fitted == pytest.approx(50e-9, rel=1e-6)
+
+
 def test_settling_tau_fails_when_error_stays():
     time = np.arange(100) * 1e-8
     with pytest.raises(HeldSampleError, match="does not fall"):

@@ -191,7 +191,9 @@ let cin_ff = imag(i(vmeas) / v(inp)) / (2 * pi * 10k) * 1e15
 print gain_10k_db cin_ff
 
 * 10 kHz at 400 mVppd differential; held samples and the fixed-load output for the runner
-tran 2n 110u 0 2n
+* Half an input period is enough because the two sides are the same, so every sample of the
+* second half is the mirror of one in the first. At 5 ns the settling fit gets 10 to 16 points.
+tran 5n 50u 0 5n
 let input_d = v(inp) - v(inn)
 let fixed_d = v(outp) - v(outn)
 let held_d = v(holdp) - v(holdn)
