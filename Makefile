@@ -125,7 +125,7 @@ test: unit check-layout signoff
 
 unit: all build/extracted/cap_array.spice
 	$(PYTHON) checks/cap_centroids.py build/gds/cap_array.gds
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 2 --dist loadgroup tests
 
 # The sizing study of the OTA at the six corners, the rules on the chosen design, the buffer study, and the
 # bias cell and supply budget with one OTA tuned by vtune. It is not part of `make test`: the node loss rule

@@ -7,23 +7,30 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, kit_environment
+from conftest import ROOT, build_lock, kit_environment
 from gmc_filter import sizing
 
 ROOT = Path(ROOT)
 CORNERS = {corner["name"]: corner for corner in sizing.corners()}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
+SYNTHETIC = ROOT / "tests" / "cases" / "synthetic_ota.spice"
+OTA_PORTS = "in1p in1n in2p in2n outp outn itail vbp vcasn vcasp vcm vdd vss"
 
 # The runner imports numpy, whose OpenBLAS otherwise starts a busy thread on every core.
 RUNNER_ENVIRONMENT = kit_environment(OMP_NUM_THREADS="1", OPENBLAS_NUM_THREADS="1")
 
 
 def build(*paths):
-    """Make the paths when any is missing; a failed build fails the test."""
-    if all(path.is_file() for path in paths):
-        return
-    result = subprocess.run(["make", *(str(path.relative_to(ROOT)) for path in paths)], cwd=ROOT,
-                            env=kit_environment(PYTHON=sys.executable), capture_output=True, text=True)
+    """Make the paths when any is missing; a failed build fails the test.
+
+    The paths are looked for under the build lock, so that a file which another pytest-xdist worker is
+    still writing is waited for rather than read half made.
+    """
+    with build_lock():
+        if all(path.is_file() for path in paths):
+            return
+        result = subprocess.run(["make", *(str(path.relative_to(ROOT)) for path in paths)], cwd=ROOT,
+                                env=kit_environment(PYTHON=sys.executable), capture_output=True, text=True)
     if result.returncode or not all(path.is_file() for path in paths):
         pytest.fail(f"make left no bench deck or netlist:\n{result.stderr[-2000:]}")
 
@@ -44,6 +51,15 @@ def run(runner, deck, folder, netlist, corner="tt"):
                "--header", str(header(folder, CORNERS[corner])), "--netlist", str(netlist),
                "--vdd", str(CORNERS[corner]["vdd"]), "--folder", str(folder / "run")]
     return subprocess.run(command, cwd=ROOT, env=RUNNER_ENVIRONMENT, capture_output=True, text=True)
+
+
+def synthetic_netlist(folder, name, **parameters):
+    """An `ota` that wraps the behavioural OTA of tests/cases with the given parameters."""
+    values = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
+    path = folder / f"synthetic_{name}.spice"
+    path.write_text(f"* synthetic OTA, {name}\n.include {SYNTHETIC}\n"
+                    f".subckt ota {OTA_PORTS}\nxmodel {OTA_PORTS} synthetic_ota {values}\n.ends ota\n")
+    return path
 
 
 def printed(result):

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 import bench_runs
-from bench_runs import CORNERS, RUNNER_ENVIRONMENT, header, printed
+from bench_runs import CORNERS, FIGURE, RUNNER_ENVIRONMENT, header, printed
 from benches import bias_bench, ngspice
 from conftest import ROOT, kit_environment
 from gmc_filter import sizing

@@ -1,12 +1,9 @@
-import os
 import re
-import shutil
 
 import numpy as np
 import pytest
 
 from benches import ngspice
-from conftest import kit_environment
 from gmc_filter import sizing
 
 SUBCIRCUIT = re.compile(r"^\.subckt\s+ota_bias\s+(.*)$", re.MULTILINE)
@@ -136,33 +133,21 @@ def test_bias_target_of_zero_fails(tmp_path, monkeypatch):
 
 # one corner simulated
 
-@pytest.fixture(scope="module")
-def tt_run(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    rows = sizing.read_table(os.path.join(sizing.ROOT, "build", "sizing", "ota_corners.csv"))
-    folder = tmp_path_factory.mktemp("bias_tt")
-    with pytest.MonkeyPatch.context() as patch:
-        for key, value in kit_environment().items():
-            patch.setenv(key, value)
-        return sizing.run_bias_corner(None, sizing.corner_named("tt"), rows["tt"]["gm_target"], str(folder))
+def test_tuned_gm_meets_the_target_at_tt(bias_at_tt):
+    assert bias_at_tt["tuned_gm"] == pytest.approx(bias_at_tt["gm_target"], rel=0.01)
+    assert 0.0 < bias_at_tt["tuned_vtune"] < sizing.VTUNE_MAX
 
 
-def test_tuned_gm_meets_the_target_at_tt(tt_run):
-    assert tt_run["tuned_gm"] == pytest.approx(tt_run["gm_target"], rel=0.01)
-    assert 0.0 < tt_run["tuned_vtune"] < sizing.VTUNE_MAX
-
-
-def test_vtune_sweep_agrees_with_the_tuned_point(tt_run):
+def test_vtune_sweep_agrees_with_the_tuned_point(bias_at_tt):
     # the sweep is a second measurement of Gm against vtune, so at the tuned vtune it must give the target
     vtune = np.array(sizing.SWEEP_VTUNE)
-    gm = np.array([tt_run[f"gm_sweep_{index}"] for index in range(len(vtune))])
+    gm = np.array([bias_at_tt[f"gm_sweep_{index}"] for index in range(len(vtune))])
     assert np.all(np.diff(gm) > 0)
-    at_tuned = np.exp(np.interp(tt_run["tuned_vtune"], vtune, np.log(gm)))
-    assert at_tuned == pytest.approx(tt_run["gm_target"], rel=0.1)
+    at_tuned = np.exp(np.interp(bias_at_tt["tuned_vtune"], vtune, np.log(gm)))
+    assert at_tuned == pytest.approx(bias_at_tt["gm_target"], rel=0.1)
 
 
-def test_tail_copies_at_tt(tt_run):
+def test_tail_copies_at_tt(bias_at_tt):
     for k in range(1, sizing.OTAS + 1):
-        assert abs(tt_run[f"error_itail{k}"]) < sizing.MIRROR_LIMIT
-    assert tt_run["ota_tail_a"] == pytest.approx(tt_run["current_column_n"], rel=0.05)
+        assert abs(bias_at_tt[f"error_itail{k}"]) < sizing.MIRROR_LIMIT
+    assert bias_at_tt["ota_tail_a"] == pytest.approx(bias_at_tt["current_column_n"], rel=0.05)

@@ -8,7 +8,7 @@ import pytest
 
 from benches import ngspice
 from checks import cap_centroids
-from conftest import ROOT, build_layout, kit_environment
+from conftest import ROOT, build_layouts, kit_environment
 from gmc_filter import sizing
 from sg13g2_primitives import cap_array, kit
 
@@ -21,14 +21,33 @@ AREA_FF_PER_UM2 = 1.5
 PERIMETER_FF_PER_UM = 0.04
 
 
-def build(out, params=None):
-    return build_layout("cap_array", str(out), params)
+# c1a and c3a of the third row change places
+SWAPPED = [list(row) for row in cap_array.PLACEMENT]
+SWAPPED[2][0], SWAPPED[2][1] = SWAPPED[2][1], SWAPPED[2][0]
+
+BAD_PARAMETERS = [
+    ({"unit": -15}, "unit must be a positive number"),
+    ({"unit": "fifteen"}, "unit must be a number"),
+    ({"unit": 15.0001}, "database grid"),
+    ({"net": "gnd"}, "'gnd' is not a known net"),
+    ({"placement": [["c4a", "c1a", "c1b", "c2a"]] + [list(row) for row in cap_array.PLACEMENT[1:]]},
+     "'c4a' is not a known net"),
+    ({"placement": [list(row) for row in cap_array.PLACEMENT[:3]]}, "placement must be 4 rows"),
+    ({"size": 15}, "no parameter size"),
+    ("{unit: 15", "not JSON"),
+]
 
 
 @pytest.fixture(scope="module")
-def default_gds(tmp_path_factory):
-    out = tmp_path_factory.mktemp("cap_array") / "cap_array.gds"
-    run = build(out)
+def drawn(tmp_path_factory):
+    cells = [("cap_array", None), ("cap_array", {"placement": SWAPPED})]
+    cells += [("cap_array", params) for params, _ in BAD_PARAMETERS]
+    return build_layouts(cells, tmp_path_factory.mktemp("cap_array"))
+
+
+@pytest.fixture(scope="module")
+def default_gds(drawn):
+    out, run = drawn.of("cap_array")
     assert run.returncode == 0, run.stderr
     return out, run.stdout
 
@@ -74,12 +93,9 @@ def test_generator_prints_the_same_centroids(default_gds):
         assert float(line.group(2)) == pytest.approx(dy, abs=1e-3)
 
 
-def test_swapped_cells_of_two_capacitors_fail(tmp_path):
-    placement = [list(row) for row in cap_array.PLACEMENT]
-    assert (placement[2][0], placement[2][1]) == ("c1a", "c3a")
-    placement[2][0], placement[2][1] = placement[2][1], placement[2][0]
-    out = tmp_path / "swapped.gds"
-    run = build(out, {"placement": placement})
+def test_swapped_cells_of_two_capacitors_fail(drawn):
+    assert (cap_array.PLACEMENT[2][0], cap_array.PLACEMENT[2][1]) == ("c1a", "c3a")
+    out, run = drawn.of("cap_array", {"placement": SWAPPED})
     assert run.returncode == 0, run.stderr
     with pytest.raises(cap_centroids.CheckError) as failure:
         cap_centroids.check(str(out))
@@ -115,23 +131,12 @@ def test_command_line_exit_status(tmp_path, default_gds):
 
 # parameters
 
-@pytest.mark.parametrize("params, message", [
-    ({"unit": -15}, "unit must be a positive number"),
-    ({"unit": "fifteen"}, "unit must be a number"),
-    ({"unit": 15.0001}, "database grid"),
-    ({"net": "gnd"}, "'gnd' is not a known net"),
-    ({"placement": [["c4a", "c1a", "c1b", "c2a"]] + [list(row) for row in cap_array.PLACEMENT[1:]]},
-     "'c4a' is not a known net"),
-    ({"placement": [list(row) for row in cap_array.PLACEMENT[:3]]}, "placement must be 4 rows"),
-    ({"size": 15}, "no parameter size"),
-    ("{unit: 15", "not JSON"),
-])
-def test_bad_parameter_fails_and_writes_nothing(tmp_path, params, message):
-    out = tmp_path / "bad.gds"
-    run = build(out, params)
+@pytest.mark.parametrize("params, message", BAD_PARAMETERS)
+def test_bad_parameter_fails_and_writes_nothing(drawn, params, message):
+    out, run = drawn.of("cap_array", params)
     assert run.returncode != 0
     assert message in run.stderr
-    assert list(tmp_path.iterdir()) == []
+    assert list(out.parent.iterdir()) == []
 
 
 def test_schematic_lists_every_active_cell():

@@ -4,7 +4,7 @@ import re
 import klayout.db as db
 import pytest
 
-from conftest import build_layout
+from conftest import build_layouts
 from sg13g2_primitives import cascode_mirror, diff_pair, kit
 
 RULES = kit.Kit()
@@ -44,10 +44,38 @@ def rows_of(found):
     return [sorted(row) for _, row in sorted(rows.items())]
 
 
+ONE_ROW = {"pattern": "ABBA", "fingers": 2, "series": 1}
+BAD_PARAMETERS = [
+    ("diff_pair", {"fingers": 3}, "same even finger count"),
+    ("diff_pair", {"series": 3}, "cannot form chains"),
+    ("diff_pair", {"kind": "bjt"}, "kind must be one of"),
+    ("diff_pair", {"w": -0.5}, "positive"),
+    ("diff_pair", {"net": "vdd"}, "not a known net"),
+    ("diff_pair", {"kind": "pmos", "net": "vss"}, "not a known net"),
+    ("diff_pair", {"pattern": "ABCD"}, "pattern must be one of"),
+    ("diff_pair", {"colour": 1}, "no parameter colour"),
+    ("cascode_mirror", {"fingers": 0}, "whole number"),
+    ("cascode_mirror", {"series": 3}, "cannot form chains"),
+    ("cascode_mirror", {"cascode_l": "long"}, "number"),
+]
+
+
 @pytest.fixture(scope="module")
-def pair(tmp_path_factory):
-    out = tmp_path_factory.mktemp("diff_pair") / "diff_pair.gds"
-    run = build_layout("diff_pair", str(out))
+def drawn(tmp_path_factory):
+    cells = [("diff_pair", None), ("diff_pair", {"kind": "pmos"}), ("diff_pair", ONE_ROW), ("cascode_mirror", None)]
+    cells += [(cell, params) for cell, params, _ in BAD_PARAMETERS]
+    return build_layouts(cells, tmp_path_factory.mktemp("diff_pair"))
+
+
+def built(drawn, cell, params=None):
+    out, run = drawn.of(cell, params)
+    assert run.returncode == 0, run.stderr
+    return out
+
+
+@pytest.fixture(scope="module")
+def pair(drawn):
+    out, run = drawn.of("diff_pair")
     assert run.returncode == 0, run.stderr
     return out, run.stdout
 
@@ -74,28 +102,22 @@ def test_drawn_gates_share_their_centroid(pair):
     assert "a centroid offset x +0.000 y +0.000" in pair[1]
 
 
-def test_pmos_pair_ties_its_dummies_to_vdd(tmp_path):
-    out = tmp_path / "diff_pair_pmos.gds"
-    run = build_layout("diff_pair", str(out), {"kind": "pmos"})
-    assert run.returncode == 0, run.stderr
+def test_pmos_pair_ties_its_dummies_to_vdd(drawn):
+    out = built(drawn, "diff_pair", {"kind": "pmos"})
     for row in rows_of(channels(out)):
         assert row[0][1] == row[-1][1] == "vdd"
 
 
-def test_one_row_pattern_keeps_its_centre(tmp_path):
-    out = tmp_path / "diff_pair.gds"
-    run = build_layout("diff_pair", str(out), {"pattern": "ABBA", "fingers": 2, "series": 1})
-    assert run.returncode == 0, run.stderr
+def test_one_row_pattern_keeps_its_centre(drawn):
+    out = built(drawn, "diff_pair", ONE_ROW)
     (row,) = rows_of(channels(out))
     assert [net for _, net in row] == ["vss", "g1", "g2", "g2", "g1", "vss"]
     xs = [x for x, _ in row]
     assert xs[1] + xs[4] == pytest.approx(xs[2] + xs[3], abs=0.005)
 
 
-def test_mirror_rows_are_symmetric_with_dummies(tmp_path):
-    out = tmp_path / "cascode_mirror.gds"
-    run = build_layout("cascode_mirror", str(out))
-    assert run.returncode == 0, run.stderr
+def test_mirror_rows_are_symmetric_with_dummies(drawn):
+    out = built(drawn, "cascode_mirror")
     rows = rows_of(channels(out))
     assert [sorted(set(net for _, net in row[1:-1])) for row in rows] == [["iin"], ["vcas"]]
     for row in rows:
@@ -104,22 +126,9 @@ def test_mirror_rows_are_symmetric_with_dummies(tmp_path):
         assert [round(x + other, 3) for x, other in zip(xs, reversed(xs))] == [round(xs[0] + xs[-1], 3)] * len(xs)
 
 
-@pytest.mark.parametrize("cell, params, message", [
-    ("diff_pair", {"fingers": 3}, "same even finger count"),
-    ("diff_pair", {"series": 3}, "cannot form chains"),
-    ("diff_pair", {"kind": "bjt"}, "kind must be one of"),
-    ("diff_pair", {"w": -0.5}, "positive"),
-    ("diff_pair", {"net": "vdd"}, "not a known net"),
-    ("diff_pair", {"kind": "pmos", "net": "vss"}, "not a known net"),
-    ("diff_pair", {"pattern": "ABCD"}, "pattern must be one of"),
-    ("diff_pair", {"colour": 1}, "no parameter colour"),
-    ("cascode_mirror", {"fingers": 0}, "whole number"),
-    ("cascode_mirror", {"series": 3}, "cannot form chains"),
-    ("cascode_mirror", {"cascode_l": "long"}, "number"),
-])
-def test_bad_parameters_write_no_gds(tmp_path, cell, params, message):
-    out = tmp_path / f"{cell}.gds"
-    run = build_layout(cell, str(out), params)
+@pytest.mark.parametrize("cell, params, message", BAD_PARAMETERS)
+def test_bad_parameters_write_no_gds(drawn, cell, params, message):
+    out, run = drawn.of(cell, params)
     assert run.returncode != 0
     assert message in run.stderr
     assert not out.exists() and not os.path.exists(str(out) + ".partial")

@@ -1,12 +1,11 @@
 import os
 import re
 import subprocess
-import sys
 from collections import Counter
 
 import pytest
 
-from conftest import ROOT, kit_environment
+from conftest import ROOT, kit_environment, make
 from gmc_filter import sizing
 from sg13g2_primitives import cap_array
 from test_xschem import bench_decks, copy_schematics, symbol_pins
@@ -86,8 +85,7 @@ def decks(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def assembled():
-    result = subprocess.run(["make", "build/spice/gmc_filter.spice"], cwd=ROOT,
-                            env=kit_environment(PYTHON=sys.executable), capture_output=True, text=True, timeout=300)
+    result = make("build/spice/gmc_filter.spice")
     assert result.returncode == 0, result.stdout + result.stderr
     with open(os.path.join(ROOT, "build", "spice", "gmc_filter.spice")) as handle:
         return handle.read()

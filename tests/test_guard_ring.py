@@ -3,14 +3,31 @@ import os
 import klayout.db as db
 import pytest
 
-from conftest import build_layout
+from conftest import build_layout, build_layouts
 from sg13g2_primitives import guard_ring, kit
 
+RINGS = [({}, "vss"), ({"kind": "ntap"}, "vdd")]
+BAD_PARAMETERS = [
+    ({"size": -20}, "positive"),
+    ({"size": "twenty"}, "number"),
+    ({"net": "vdd"}, "not a known net"),
+    ({"kind": "ntap", "net": "vss"}, "not a known net"),
+    ({"kind": "nwell"}, "kind must be one of"),
+    ({"colour": 1}, "no parameter colour"),
+    ('{"size": 20', "not JSON"),
+    ({"size": 5}, "cannot hold"),
+]
 
-@pytest.mark.parametrize("params, net", [({}, "vss"), ({"kind": "ntap"}, "vdd")])
-def test_ring_is_closed_and_labelled(tmp_path, params, net):
-    out = tmp_path / "guard_ring.gds"
-    result = build_layout("guard_ring", str(out), params)
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    cells = [("guard_ring", params) for params, _ in RINGS + BAD_PARAMETERS] + [("nocell", None)]
+    return build_layouts(cells, str(tmp_path_factory.mktemp("guard_ring")))
+
+
+@pytest.mark.parametrize("params, net", RINGS)
+def test_ring_is_closed_and_labelled(drawn, params, net):
+    out, result = drawn.of("guard_ring", params)
     assert result.returncode == 0, result.stderr
     layout = db.Layout()
     layout.read(str(out))
@@ -32,28 +49,17 @@ def test_ring_is_closed_and_labelled(tmp_path, params, net):
         assert well.count() == 1 and (well.bbox() & rings[0].bbox()) == rings[0].bbox()
 
 
-def test_unknown_pcell_name_fails(tmp_path):
+def test_unknown_pcell_name_fails(drawn):
     # the runner refuses an unknown cell before drawing anything
-    out = tmp_path / "nocell.gds"
-    result = build_layout("nocell", str(out))
+    out, result = drawn.of("nocell", None)
     assert result.returncode != 0
     assert "unknown cell 'nocell'" in result.stderr
     assert not out.exists()
 
 
-@pytest.mark.parametrize("params, message", [
-    ({"size": -20}, "positive"),
-    ({"size": "twenty"}, "number"),
-    ({"net": "vdd"}, "not a known net"),
-    ({"kind": "ntap", "net": "vss"}, "not a known net"),
-    ({"kind": "nwell"}, "kind must be one of"),
-    ({"colour": 1}, "no parameter colour"),
-    ('{"size": 20', "not JSON"),
-    ({"size": 5}, "cannot hold"),
-])
-def test_bad_parameters_write_no_gds(tmp_path, params, message):
-    out = tmp_path / "guard_ring.gds"
-    result = build_layout("guard_ring", str(out), params)
+@pytest.mark.parametrize("params, message", BAD_PARAMETERS)
+def test_bad_parameters_write_no_gds(drawn, params, message):
+    out, result = drawn.of("guard_ring", params)
     assert result.returncode != 0
     assert message in result.stderr
     assert not out.exists()

@@ -1,8 +1,8 @@
 import os
-import subprocess
 
 import pytest
 
+from conftest import ROOT, klayout_batch
 from sg13g2_primitives import kit
 
 
@@ -76,19 +76,23 @@ def test_pcell_needs_the_library():
         kit.pcell(kit.new_layout(), "cmim", w="15u", l="15u")
 
 
-def run_probe(name):
-    from conftest import ROOT, kit_environment
-    return subprocess.run(["klayout", "-zz", "-r", os.path.join(ROOT, "tests", "cases", "pcell_probe.py"),
-                           "-rd", f"name={name}"], env=kit_environment(), capture_output=True, text=True, timeout=120)
+PROBE = os.path.join(ROOT, "tests", "cases", "pcell_probe.py")
 
 
-def test_known_pcell_is_made_under_klayout():
-    result = run_probe("cmim")
+@pytest.fixture(scope="module")
+def probes(tmp_path_factory):
+    names = ("cmim", "nopcell")
+    runs = klayout_batch([(PROBE, {"name": name}) for name in names], tmp_path_factory.mktemp("probes"))
+    return dict(zip(names, runs))
+
+
+def test_known_pcell_is_made_under_klayout(probes):
+    result = probes["cmim"]
     assert result.returncode == 0, result.stderr
     assert "made cmim" in result.stdout
 
 
-def test_unknown_pcell_name_fails_under_klayout():
-    result = run_probe("nopcell")
+def test_unknown_pcell_name_fails_under_klayout(probes):
+    result = probes["nopcell"]
     assert result.returncode != 0
     assert "has no PCell 'nopcell'" in result.stderr

@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from checks import layout_rules
-from conftest import ROOT, build_layout, kit_environment
+from conftest import BUILD, ROOT, kit_environment, klayout_batch, params_text
 from gmc_filter import primitive_params
 from sg13g2_primitives import kit
 
@@ -70,42 +70,54 @@ def run_check(*paths):
                           capture_output=True, text=True, timeout=300)
 
 
-# each real cell is drawn once and every case breaks a copy of it
+# each real cell is drawn once and every case breaks a copy of it, all in one klayout process
 
-@pytest.fixture(scope="module")
-def real_gds(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("real")
-    built = {}
-
-    def build(name):
-        if name not in built:
-            generator, params, _ = REAL_CELLS[name]
-            out = folder / f"{name}.gds"
-            result = build_layout(generator, str(out), params)
-            assert result.returncode == 0, result.stderr
-            built[name] = out
-        return built[name]
-    return build
+BASES = [(None, "give -rd base="), ("diff_pair", "holds diff_pair, not ota_tail_row"), ("missing", "no such file")]
 
 
 @pytest.fixture(scope="module")
-def case_gds(tmp_path_factory, real_gds):
-    folder = tmp_path_factory.mktemp("cases")
-    built = {}
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("layouts")
+    real = {name: folder / "real" / f"{name}.gds" for name in REAL_CELLS}
+    cases = {case: folder / "cases" / f"{case}.gds" for case in BASE_OF}
+    bases = {base: folder / "bases" / str(base) / "row_left_dummy_missing.gds" for base, _ in BASES}
 
-    def build(case):
-        if case not in built:
-            out = folder / f"{case}.gds"
-            command = ["klayout", "-zz", "-r", CASES, "-rd", f"case={case}", "-rd", f"out={out}",
-                       "-rd", f"base={real_gds(BASE_OF[case])}"]
-            result = subprocess.run(command, cwd=ROOT, env=kit_environment(), capture_output=True, text=True, timeout=300)
-            assert result.returncode == 0, result.stdout + result.stderr
-            assert f"{case}: " in result.stdout and "removed" in result.stdout
-            built[case] = out
-            build.printed[case] = result.stdout
-        return built[case]
-    build.printed = {}
-    return build
+    jobs = []
+    for name, (generator, params, _) in REAL_CELLS.items():
+        variables = {"cell": generator, "out": real[name]}
+        if params is not None:
+            variables["params"] = params_text(params)
+        jobs.append((BUILD, variables))
+    jobs += [(CASES, {"case": case, "out": out, "base": real[BASE_OF[case]]}) for case, out in cases.items()]
+    for base, out in bases.items():
+        variables = {"case": "row_left_dummy_missing", "out": out}
+        if base:
+            variables["base"] = folder / "missing.gds" if base == "missing" else real[base]
+        jobs.append((CASES, variables))
+
+    runs = iter(klayout_batch(jobs, folder))
+    return {kind: {name: (out, next(runs)) for name, out in outs.items()}
+            for kind, outs in (("real", real), ("cases", cases), ("bases", bases))}
+
+
+@pytest.fixture(scope="module")
+def real_gds(drawn):
+    def built(name):
+        out, result = drawn["real"][name]
+        assert result.returncode == 0, result.stderr
+        return out
+    return built
+
+
+@pytest.fixture(scope="module")
+def case_gds(drawn):
+    def built(case):
+        out, result = drawn["cases"][case]
+        assert result.returncode == 0, result.stdout + result.stderr
+        assert f"{case}: " in result.stdout and "removed" in result.stdout
+        return out
+    built.printed = {case: result.stdout for case, (_, result) in drawn["cases"].items()}
+    return built
 
 
 # broken cells
@@ -167,14 +179,9 @@ def test_command_line_passes_and_counts_the_real_cells(real_gds):
 
 # unusable input
 
-@pytest.mark.parametrize("base, phrase", [(None, "give -rd base="), ("diff_pair", "holds diff_pair, not ota_tail_row"),
-                                          ("missing", "no such file")])
-def test_sized_case_needs_its_own_base(tmp_path, real_gds, base, phrase):
-    out = tmp_path / "row_left_dummy_missing.gds"
-    command = ["klayout", "-zz", "-r", CASES, "-rd", "case=row_left_dummy_missing", "-rd", f"out={out}"]
-    if base:
-        command += ["-rd", f"base={tmp_path / 'missing.gds' if base == 'missing' else real_gds(base)}"]
-    result = subprocess.run(command, cwd=ROOT, env=kit_environment(), capture_output=True, text=True, timeout=300)
+@pytest.mark.parametrize("base, phrase", BASES)
+def test_sized_case_needs_its_own_base(drawn, base, phrase):
+    out, result = drawn["bases"][base]
     assert result.returncode != 0
     assert phrase in result.stderr, result.stdout + result.stderr
     assert not out.exists()

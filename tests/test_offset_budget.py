@@ -174,16 +174,16 @@ def test_part_against_monte_carlo(kit, tt, tmp_path, part, analytic):
     assert measured == pytest.approx(expected, rel=PART_AGREEMENT)
 
 
-def test_filter_against_monte_carlo(kit, tt, tmp_path):
+def test_filter_against_monte_carlo(kit, tt, bias_at_tt, tmp_path):
     if not Path(sizing.FILTER_NETLIST).is_file():
         pytest.fail(f"missing {sizing.FILTER_NETLIST}: the filter's netlist must be built before its offset runs")
     corner, row, _ = tt
+    vtune = bias_at_tt["tuned_vtune"]
     start = time.time()
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        bias = pool.submit(sizing.run_bias_corner, sizing.CHOSEN, corner, row["gm_target"], str(tmp_path / "bias"))
+    with ThreadPoolExecutor(max_workers=1) as pool:
         budget = pool.submit(sizing.offset_corner, sizing.CHOSEN, corner, row, str(tmp_path / "budget"), kit)
-        vtune, expected = bias.result()["tuned_vtune"], budget.result()["sigma"]
-    samples = sizing.filter_offset_samples(corner, vtune, FILTER_SEEDS, str(tmp_path / "runs"), workers=3)
+        samples = sizing.filter_offset_samples(corner, vtune, FILTER_SEEDS, str(tmp_path / "runs"), workers=3)
+        expected = budget.result()["sigma"]
     measured = float(np.std(samples, ddof=1))
     print(f"filter at vtune {vtune:.4f} V: analytic {expected * 1e3:.2f} mV, {len(samples)} seeds "
           f"{measured * 1e3:.2f} mV (mean {np.mean(samples) * 1e3:+.2f} mV), {time.time() - start:.0f} s")

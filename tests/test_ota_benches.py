@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from bench_runs import FIGURE, RUNNER_ENVIRONMENT, header
+from bench_runs import FIGURE, RUNNER_ENVIRONMENT, SYNTHETIC, build, header, synthetic_netlist
 from benches import ngspice
 from conftest import ROOT, kit_environment
 from gmc_filter import sizing
@@ -22,9 +22,7 @@ DECKS = {
 }
 OTA = ROOT / "build" / "spice" / "ota.spice"
 TABLE = ROOT / "build" / "sizing" / "ota_corners.csv"
-SYNTHETIC = ROOT / "tests" / "cases" / "synthetic_ota.spice"
 SYNTHETIC_TABLE = ROOT / "tests" / "cases" / "synthetic_ota_corners.csv"
-PORTS = "in1p in1n in2p in2n outp outn itail vbp vcasn vcasp vcm vdd vss"
 CORNERS = {corner["name"]: corner for corner in sizing.corners()}
 WORKERS = 2
 
@@ -40,25 +38,14 @@ SHAPING_RATIO = 10.0
 
 # build outputs
 
-def built(paths, *targets):
-    """Make the targets when any of `paths` is missing; a failed build fails the test."""
-    if all(path.is_file() for path in paths):
-        return
-    result = subprocess.run(["make", *targets], cwd=ROOT, env=kit_environment(PYTHON=sys.executable),
-                            capture_output=True, text=True)
-    missing = [str(path.relative_to(ROOT)) for path in paths if not path.is_file()]
-    if result.returncode or missing:
-        pytest.fail(f"make {' '.join(targets)} left {', '.join(missing) or 'an error'}:\n{result.stderr[-2000:]}")
-
-
 @pytest.fixture(scope="module")
 def decks():
-    built(DECKS.values(), "benches")
+    build(*DECKS.values())
 
 
 @pytest.fixture(scope="module")
 def real_ota(decks):
-    built([OTA, TABLE], "build/spice/ota.spice", "corners")
+    build(OTA, TABLE)
 
 
 # runs
@@ -123,15 +110,6 @@ def mim_capacitance(tmp_path_factory):
 
 
 # synthetic OTA
-
-def synthetic_netlist(folder, name, **parameters):
-    """An `ota` that wraps the synthetic model with the given parameters."""
-    values = " ".join(f"{key}={value:.6g}" for key, value in parameters.items())
-    path = folder / f"synthetic_{name}.spice"
-    path.write_text(f"* synthetic OTA, {name}\n.include {SYNTHETIC}\n"
-                    f".subckt ota {PORTS}\nxmodel {PORTS} synthetic_ota {values}\n.ends ota\n")
-    return path
-
 
 def integrator_response(gm, gout, capacitance, lag_tau=0.0, lead_tau=0.0):
     """Differential gain of the loaded integrator as a function of frequency."""
@@ -257,14 +235,9 @@ def test_synthetic_common_mode_loop(synthetic):
 
 @pytest.fixture(scope="module")
 def real(real_ota, tmp_path_factory):
-    """gm_vd and the integrator at tt, and ota_ac at every corner, on the OTA that make renders."""
+    """The three benches at tt on the OTA that make renders; signoff runs them at every corner."""
     folder = tmp_path_factory.mktemp("real")
-    tt = CORNERS["tt"]
-    jobs = {("ota_ac", name): (DECKS["ota_ac"], corner, OTA, folder / f"ota_ac_{name}")
-            for name, corner in CORNERS.items()}
-    jobs["gm_vd", "tt"] = (DECKS["gm_vd"], tt, OTA, folder / "gm_vd_tt")
-    jobs["integrator", "tt"] = (DECKS["integrator"], tt, OTA, folder / "integrator_tt")
-    return run_all(jobs)
+    return run_all({(name, "tt"): (deck, CORNERS["tt"], OTA, folder / f"{name}_tt") for name, deck in DECKS.items()})
 
 
 def test_real_unity_gain_against_gm_and_capacitance(real, mim_capacitance):
@@ -281,10 +254,9 @@ def test_real_dc_gain_against_gm_and_gout(real):
     assert single(real["integrator", "tt"], "integrator_dc_gain_db") == pytest.approx(expected_db, abs=1.0)
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
-def test_real_node_loss_against_sizing(real, corner):
-    loss = sizing.read_table(TABLE)[corner]["loss"]
-    assert single(real["ota_ac", corner], "node_loss_ratio") == pytest.approx(loss, rel=0.20)
+def test_real_node_loss_against_sizing(real):
+    loss = sizing.read_table(TABLE)["tt"]["loss"]
+    assert single(real["ota_ac", "tt"], "node_loss_ratio") == pytest.approx(loss, rel=0.20)
 
 
 # runner failures

@@ -3,7 +3,6 @@ import itertools
 import json
 import os
 import re
-import subprocess
 import tomllib
 from collections import Counter
 from pathlib import Path
@@ -11,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from conftest import ROOT, build_layout, kit_environment
+from conftest import ROOT, build_layouts, kit_environment
 from gmc_filter import primitive_params
 from sg13g2_primitives import kit, place, row
 
@@ -80,9 +79,8 @@ def diffusion_strips(path):
     return [polygon.bbox().to_dtype(layout.dbu) for polygon in active.each() if polygon.holes() == 0]
 
 
-def build_row(directory, params):
-    out = directory / f"{params['name']}.gds"
-    run = build_layout("row", str(out), params)
+def built_row(drawn, params):
+    out, run = drawn.of("row", params)
     assert run.returncode == 0, run.stderr
     assert out.is_file()
     return out, run.stdout
@@ -122,25 +120,40 @@ def plans(filter_rows):
     return {name: row.layout_plan(row.check(filter_rows[name])) for name in FILTER_ROWS}
 
 
-@pytest.fixture(scope="module")
-def built(tmp_path_factory, filter_rows):
-    directory = tmp_path_factory.mktemp("rows")
-    return {name: build_row(directory, filter_rows[name]) for name in BUILT_ROWS}
+def probed_sizes(filter_rows):
+    sizes = {(filter_rows[name]["kind"], group["w"], group["l"]) for name in FILTER_ROWS
+             for group in filter_rows[name]["groups"]}
+    sizes |= {(kind, w, 1.0) for kind in ("nmos", "pmos") for w in (0.15, 0.29, 0.3)}
+    return sorted(sizes)
 
 
 @pytest.fixture(scope="module")
-def pair_row(tmp_path_factory):
-    return build_row(tmp_path_factory.mktemp("pair_row"), PAIR_ROW)
+def drawn(tmp_path_factory, filter_rows):
+    """Every row of this module and the PCell outline probe, in one klayout process."""
+    rows = [filter_rows[name] for name in BUILT_ROWS] + [PAIR_ROW, HAND_ROW, SERIES_ROW]
+    rows += [case.values[0] for case in BAD_PARAMETERS]
+    probe = (PROBE, {"sizes": json.dumps(probed_sizes(filter_rows))})
+    return build_layouts([("row", params) for params in rows], tmp_path_factory.mktemp("rows"), also=[probe])
 
 
 @pytest.fixture(scope="module")
-def hand_row(tmp_path_factory):
-    return build_row(tmp_path_factory.mktemp("hand_row"), HAND_ROW)
+def built(drawn, filter_rows):
+    return {name: built_row(drawn, filter_rows[name]) for name in BUILT_ROWS}
 
 
 @pytest.fixture(scope="module")
-def series_row(tmp_path_factory):
-    return build_row(tmp_path_factory.mktemp("series_row"), SERIES_ROW)
+def pair_row(drawn):
+    return built_row(drawn, PAIR_ROW)
+
+
+@pytest.fixture(scope="module")
+def hand_row(drawn):
+    return built_row(drawn, HAND_ROW)
+
+
+@pytest.fixture(scope="module")
+def series_row(drawn):
+    return built_row(drawn, SERIES_ROW)
 
 
 # bad parameters
@@ -156,7 +169,7 @@ def changed(index=None, sections=None, **changes):
     return params
 
 
-@pytest.mark.parametrize("params, message", [
+BAD_PARAMETERS = [
     pytest.param(changed(0, w=0.149), "w 0.149 um is outside the kit's 0.15 to 10 um for nmos", id="w_below_least"),
     pytest.param(changed(0, fingers=0), "fingers must be a whole number of at least 1, not 0", id="no_fingers"),
     pytest.param(changed(0, series=3), "4 fingers cannot form chains of 3 in series", id="series_not_dividing"),
@@ -168,10 +181,12 @@ def changed(index=None, sections=None, **changes):
     pytest.param(changed(sections=[{"groups": ["ma"]}]), "every group stands in exactly one section",
                  id="groupin_no_section"),
     pytest.param(changed(1, w=2.0), "matched groups ma mb differ in size", id="matched_sizes_differ"),
-])
-def test_bad_parameters_write_no_gds(tmp_path, params, message):
-    out = tmp_path / "row.gds"
-    run = build_layout("row", str(out), params)
+]
+
+
+@pytest.mark.parametrize("params, message", BAD_PARAMETERS)
+def test_bad_parameters_write_no_gds(drawn, params, message):
+    out, run = drawn.of("row", params)
     assert run.returncode != 0
     assert message in run.stderr
     assert not out.exists() and not Path(str(out) + ".partial").exists()
@@ -421,12 +436,9 @@ def test_series_chains_share_inner_diffusion(series_row):
 # area
 
 @pytest.fixture(scope="module")
-def measured(filter_rows):
-    sizes = {(filter_rows[name]["kind"], group["w"], group["l"]) for name in FILTER_ROWS
-             for group in filter_rows[name]["groups"]}
-    sizes |= {(kind, w, 1.0) for kind in ("nmos", "pmos") for w in (0.15, 0.29, 0.3)}
-    run = subprocess.run(["klayout", "-zz", "-r", PROBE, "-rd", "sizes=" + json.dumps(sorted(sizes))],
-                         env=kit_environment(), capture_output=True, text=True, timeout=120)
+def measured(drawn, filter_rows):
+    sizes = set(probed_sizes(filter_rows))
+    (run,) = drawn.also
     assert run.returncode == 0, run.stderr
     result = {}
     for line in run.stdout.splitlines():

@@ -2,17 +2,20 @@ import re
 import subprocess
 import sys
 from collections import Counter
+from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 import pytest
 
+from bench_runs import build
 from benches import ngspice
 from conftest import ROOT, build_layout, kit_environment
 from gmc_filter import gmid, sizing
 
 CLEAN = {"margin_tail": 0.120, "margin_cascode_p": 0.120, "cm": sizing.VCM, "loss": 0.030, "copy_error": 0.0}
 
+TABLE = Path(ROOT) / "build" / "sizing" / "ota_corners.csv"
 SUBCIRCUIT = re.compile(r"^\.subckt\s+ota\s+(.*)$", re.MULTILINE | re.IGNORECASE)
 ATTENUATOR = re.compile(r"^XMA([12])_(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sg13_lv_nmos\s+"
                         r"w=([0-9.eE+-]+)u\s+l=([0-9.eE+-]+)u", re.MULTILINE)
@@ -58,11 +61,13 @@ def kit():
 
 
 @pytest.fixture(scope="module")
-def tuned(tmp_path_factory):
-    """The chosen design sized at tt, with the folder that holds the netlist it was sized on."""
-    folder = tmp_path_factory.mktemp("sizing_tt")
-    figures = sizing.size_corner(sizing.CHOSEN, sizing.corner_named("tt"), str(folder))
-    return figures, folder
+def tuned():
+    """The chosen design's figures at tt, as the sizing wrote them into the corner table that make builds.
+
+    make runs the sizing at every corner to write the table, so it is read here rather than sized again.
+    """
+    build(TABLE)
+    return sizing.read_table(str(TABLE))["tt"]
 
 
 def ports_of(text):
@@ -227,8 +232,8 @@ def test_third_harmonic_of_a_straight_line(tmp_path):
 # second simulations at tt
 
 def test_dc_gm_at_the_tuned_tail(tuned, tmp_path):
-    figures, folder = tuned
-    bench(tmp_path, (folder / "ota.spice").read_text(), figures,
+    figures = tuned
+    bench(tmp_path, sizing.render(), figures,
           "dc vd1 -0.002 0.002 0.001\nwrdata gm_sweep.txt i(vop)")
     sweep = np.loadtxt(tmp_path / "gm_sweep.txt", ndmin=2)
     assert sweep.shape == (5, 2), f"gm_sweep.txt holds {sweep.shape[0]} points"
@@ -242,8 +247,8 @@ def check_loss(measured, expected):
 
 
 def test_node_loss_from_a_low_frequency_ac_run(tuned, tmp_path):
-    figures, folder = tuned
-    result = bench(tmp_path, (folder / "ota.spice").read_text(), figures, "\n".join([
+    figures = tuned
+    result = bench(tmp_path, sizing.render(), figures, "\n".join([
         "alter @vop[acmag] = 1",
         "alter @von[acmag] = -1",
         "ac lin 1 10 10",
@@ -265,8 +270,7 @@ def test_node_loss_from_a_low_frequency_ac_run(tuned, tmp_path):
 
 
 def test_rendered_netlist_runs_an_operating_point(tuned, tmp_path):
-    figures, _ = tuned
-    result = bench(tmp_path, sizing.render(), figures, "op\nlet supply_a = -i(vdd)\nprint supply_a")
+    result = bench(tmp_path, sizing.render(), tuned, "op\nlet supply_a = -i(vdd)\nprint supply_a")
     assert result.get("supply_a", 0.0) > 0, f"the op deck printed {result}"
 
 
@@ -301,8 +305,15 @@ def passing_copy(figures):
     return dict(figures, cm=sizing.VCM, loss=sizing.LOSS_LIMIT / 2, copy_error=0.0, **margins)
 
 
+def sized(row):
+    """One corner in the keys that size_corner gives: the table's columns, and made-up figures for the rest."""
+    figures = dict(row, supply_a=5e-6, hd3_pct=0.5, copy_error=0.0, model_attenuation_db=33.0, model_ripple_db=0.5)
+    figures.update({f"margin_{group}": 0.0 for group, _, _ in sizing.WATCHED})
+    return figures
+
+
 def test_check_exits_one_on_a_broken_rule(tuned, tmp_path, monkeypatch, capsys):
-    clean = passing_copy(tuned[0])
+    clean = passing_copy(sized(tuned))
     margin = min(key for key in clean if key.startswith("margin_"))
     tables = iter([{"tt": clean}, {"tt": clean, "ss_hot": dict(clean, **{margin: sizing.MARGIN_V - 0.001})}])
     monkeypatch.setattr(sizing, "size_all", lambda chosen, workers, folder: next(tables))

@@ -6,6 +6,7 @@ import sys
 
 import pytest
 
+from bench_runs import synthetic_netlist
 from conftest import ROOT, kit_environment
 
 BENCHES = ("ota_gm_vd_tb", "ota_integrator_tb", "ota_ac_tb")
@@ -164,9 +165,8 @@ def test_gm_vd_deck_simulates_at_tt(decks, tmp_path):
     deck.write_text(decks["ota_gm_vd_tb"])
     (tmp_path / "corners.csv").write_text(TT_TABLE)
     (tmp_path / "header.spice").write_text(TT_HEADER)
-    netlist = tmp_path / "ota.spice"
-    subprocess.run([sys.executable, "-m", "gmc_filter.sizing", "render", "--out", str(netlist)],
-                   cwd=ROOT, env=kit_environment(), check=True, timeout=120)
+    # the behavioural OTA, whose Gm is its tail current over 2 V, so the tuning has a known answer
+    netlist = synthetic_netlist(tmp_path, "gm_vd")
     result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "ota_bench.py"), str(deck),
                              "--corner", "tt", "--header", str(tmp_path / "header.spice"), "--netlist", str(netlist),
                              "--vdd", "1.2", "--folder", str(tmp_path / "run"), "--table", str(tmp_path / "corners.csv")],
