@@ -1,157 +1,144 @@
 CI time
 =======
 
-CI runs ``make test`` in a fresh clone, and the run must end within 60
-minutes on a machine with 2 cores. We hold it to 50. We timed every part
-on commit 09d58ee in a clone of its own, on a machine where ``nproc``
-gives 8. Every command was
-pinned to two cores with ``taskset -c 0,1`` and timed with
-``/usr/bin/time``, with ``PDK_ROOT=/opt/pdk``, ``PDK=ihp-sg13g2`` and an
-empty HOME. Each figure is from one run, and other simulations were running
-on the machine at the same time, so the wall times may read a little long.
+CI runs ``.ci/run`` in a fresh clone, and the run must end within 60
+minutes on a machine with 2 cores. We hold it to 50. Each part has a budget
+in wall minutes on 2 cores, from the section "CI time" of the Architecture
+of the gm-C anti-aliasing filter and its SG13G2 primitives.
 
-signoff takes as many cores as the process may run on, so under ``taskset``
-it keeps two simulations going at once. Each bench was run at its six
-corners with ``signoff sim signoff/gmc_filter.toml BENCH --schematic``.
-Note that the response bench also carries the 30 mismatch samples of its
-Monte Carlo rows, so ``sim`` runs them too unless it is given
-``--samples 0``. We timed its corners with ``--samples 0`` and the samples
-on their own with ``--corner tt --samples 30``, which also runs the plain
-tt point (31 runs).
+Whole run
+---------
+
+``.ci/run`` ran in a clone of commit 6a81729 with an empty HOME, pinned to
+two cores with ``taskset -c 0,1`` and timed with ``/usr/bin/time``, on a
+machine where ``nproc`` gives 8. It ended with exit status 0 in 789.5 s of
+wall time (13.2 minutes) and 1491 s of CPU (24.9 minutes), user plus system
+time. Other simulations ran on other cores of the machine at the same time.
+pytest gave 663 passed and 4 xfailed, ``signoff run
+signoff/primitives.toml`` ended in SIGNOFF PASS and ``signoff run
+signoff/gmc_filter.toml`` in SIGNOFF OPEN, with only the rows of
+``signoff/pending`` open. The same run on commit 3c605ce took 24.2 minutes.
+
+Every figure here was taken on the schematic. Extracted netlists run slower,
+so the whole run is timed again on the extracted block when the filter is
+laid out.
 
 Parts
 -----
 
-CPU time is user plus system time. The plan's figures are those of the
-section "CI time" of the Architecture of the gm-C anti-aliasing filter and
-its SG13G2 primitives. The plan gives the benches per corner (response 0.5,
-tuning_sweep 0.3, the three OTA benches together 0.2, noise 0.5, thd 1.8,
-startup 1), and the plan column holds six times that. Every ``signoff sim``
-below is on ``signoff/gmc_filter.toml``.
+Each part was timed on its own, pinned to two cores, on commit 6a81729
+unless the table names another. signoff keeps as many
+simulations going as the process may use cores, so under ``taskset`` it runs
+two at once. Every ``signoff sim`` is on ``signoff/gmc_filter.toml`` with
+``--schematic``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 10 11 11 42
+   :widths: 30 10 10 10 40
 
    * - Part
-     - Plan (CPU min)
+     - Budget (wall min)
+     - Wall (min)
      - CPU (min)
-     - Wall on 2 cores (min)
      - Run
-   * - Build: gm/ID tables, corner table, netlists, layouts, testbench decks
-     - 3
-     - 2.14
-     - 1.34
-     - ``make WORKERS=2``
+   * - Setup: pip and tool checks
+     - 2.6
+     - 0.03
+     - 0.03
+     - ``python3 -m pip install -r requirements.txt`` with every package
+       already installed on this machine; a machine that must fetch them
+       takes longer
+   * - Build: tables, sizing, netlists, layouts, decks
+     - 2
+     - 1.45
+     - 2.18
+     - ``make WORKERS=2`` in a fresh clone
    * - Unit tests and project checks
-     - 3
-     - 12.69
-     - 9.09
-     - ``python3 -m pytest -q tests --durations=15`` (12.65 CPU, 9.06
-       wall), then ``make build/extracted/cap_array.spice``,
-       ``checks/cap_centroids.py`` and ``make check-layout`` (0.04 CPU
-       together)
-   * - primitives.toml: DRC, LVS, PEX, benches, fault
      - 4
-     - 0.81
+     - 2.0
+     - 3.8
+     - ``python3 -m pytest -q -n 2 --dist loadgroup tests`` (117 s in the
+       whole run), with ``checks/cap_centroids.py``, the extraction of the
+       capacitor array and ``make check-layout`` (2 s together)
+   * - primitives.toml
+     - 1
      - 0.62
-     - ``signoff run signoff/primitives.toml``, timed again when the
-       dense rows and the 21 um array joined it (below)
-   * - gmc_filter.toml: DRC, LVS, PEX
-     - 6
-     - not built yet
-     - not built yet
-     - ``signoff run signoff/gmc_filter.toml`` reports them N/A, because no
-       cell of the filter is laid out
-   * - response, 6 corners
-     - 3.0
-     - 1.31
-     - 0.68
-     - ``signoff sim ... response --schematic --samples 0``
-   * - tuning_sweep, 6 corners
-     - 1.8
-     - 2.38
-     - 1.37
-     - ``signoff sim ... tuning_sweep --schematic``
-   * - OTA benches (gm_vd, integrator, ota_ac), 6 corners
-     - 1.2
-     - 1.39
-     - 0.74
-     - ``signoff sim ... gm_vd --schematic`` (0.49 CPU), and the same for
-       ``integrator`` (0.43) and ``ota_ac`` (0.46)
-   * - bias, 6 corners
-     - none
-     - 0.14
-     - 0.09
-     - ``signoff sim ... bias --schematic``
-   * - buffer, 6 corners
-     - none
-     - 12.26
-     - 6.24
-     - ``signoff sim ... buffer --schematic``
-   * - noise, 6 corners
-     - 3.0
-     - not built yet
-     - not built yet
-     -
-   * - thd, 6 corners
-     - 10.8
-     - not built yet
-     - not built yet
-     -
-   * - startup, 6 corners
-     - 6.0
-     - not built yet
-     - not built yet
-     -
+     - 0.79
+     - ``signoff run signoff/primitives.toml``
+   * - gmc_filter.toml: DRC, LVS, PEX of the whole block
+     - 5
+     - not built
+     - not built
+     - reported N/A, because no cell of the filter is laid out
+   * - response, tuning_sweep, OTA benches, bias at 6 corners
+     - 3.5
+     - 2.88
+     - 5.22
+     - not timed again; the figure is from commit 09d58ee
+   * - buffer at 6 corners
+     - 1.5
+     - 1.26
+     - 2.48
+     - ``signoff sim ... buffer`` on commit 242d458
    * - Monte Carlo, 30 samples of the response bench
-     - 15
-     - 6.78
+     - 4
      - 3.56
-     - ``signoff sim ... response --corner tt --schematic --samples 30``
-   * - switched_load, 6 corners
-     - 7
-     - not built yet
-     - not built yet
-     -
-   * - Faults of the filter (attenuator, plate short twice, dummy ring)
-     - 39
-     - not built yet
-     - not built yet
-     -
-   * - KLayout extraction and re-simulation
+     - 6.78
+     - not timed again; the figure is from commit 09d58ee
+   * - thd at 6 corners
      - 3
-     - not built yet
-     - not built yet
+     - 1.40
+     - 2.69
+     - ``signoff sim ... thd`` on commit 900f897
+   * - noise at 6 corners
+     - 1
+     - not built
+     - not built
+     -
+   * - startup and switched_load at 6 corners
+     - 5
+     - not built
+     - not built
+     -
+   * - Faults of the filter
+     - 15
+     - 1.34
+     - not taken
+     - attenuator_m2_half only (rebuild of the netlists, thd at 6 corners),
+       as signoff printed it in the whole run (80 s)
+   * - KLayout extraction and re-simulation
+     - 2
+     - not built
+     - not built
      -
 
-The primitives' run was timed again in the landing that added the four
-dense rows and signed off the array at 21 um, with ``taskset -c 4,5`` and
-``/usr/bin/time``: 37.0 s of wall time and 48.9 s of CPU (faults 23 s,
-spec 13 s, drc 10 s, lvs and pex 7 s each, as signoff prints them), against
-the plan's budget of one minute on 2 cores. The other rows were not run
-again for that landing.
+In the whole run, the spec check of ``signoff/gmc_filter.toml`` took 468 s
+and its faults check 80 s, as signoff printed them. signoff takes the
+result of the spec check without the fault from the same run, so a fault
+costs only its own rebuild and bench. Run alone with ``--only faults``, the
+check first ran the whole spec on a clean copy (611 s).
 
-The bench and Monte Carlo rows add up to 24.26 CPU and 12.69 wall minutes.
-The whole ``signoff run signoff/gmc_filter.toml``, which runs all of them
-at once, took 25.58 CPU and 12.93 wall minutes and ended in
-SIGNOFF OPEN.
+The unit tests came down from 9.1 minutes in three ways. A klayout start
+with the kit takes about 2 s, and the layout tests made about 90 of them, so
+each module now draws its cases in one klayout process
+(``tests/cases/klayout_batch.py``), each case still checked on its own exit
+status and output. No test runs a bench of the filter or the buffer on the
+real block any more, except the one comparison of each figure with a second
+simulation at tt. The bias deck at tt now runs once for the three modules
+that need it. The tests run in two pytest-xdist workers, a module to a
+worker. The same tests without ``-n 2`` take 189 s.
+
+The buffer bench came down from 6.2 minutes by recording half an input
+period (50 us) at a 5 ns step instead of 110 us at 2 ns (the output buffer
+note, Testbench). The thd bench records 8 periods after 4 of settling at a
+0.5 us step and costs about 26 s of CPU a corner, against the plan's
+estimate of 10 ms a step.
 
 Total
 -----
 
-CI today is the build, the unit tests and checks, and the two sign-off
-runs. Measured that way on commit 09d58ee, it takes 41.2 CPU minutes and
-24.0 minutes of wall time on 2 cores, against 31 CPU minutes that the plan
-gives the same parts. If the parts not built yet take what the plan gives
-them (74.8 CPU minutes), the whole comes to 116 CPU minutes against the
-plan's 106. If the new parts keep both cores busy, as the benches do today,
-CI takes about 61 minutes on 2 cores, just over the 60 minute limit.
-
-Most of the time goes to the unit tests (12.7 CPU minutes, four times the
-plan) and the buffer bench (12.3 CPU minutes, which the plan does not
-list), whose transient of the held samples runs 110 us at a 2 ns step at
-every corner. The slowest tests are the module fixture of
-``tests/test_buffer.py`` (119 s, the same buffer bench at tt),
-``test_filter_against_monte_carlo`` (103 s) and
-``test_supply_current_at_tt_matches_the_sizing_branches`` (39 s).
+The parts built today take 13.2 minutes of the 50. If the parts not built
+yet take their budgets (extraction checks 5, noise 1, startup and
+switched_load 5, the four remaining faults 13.7, KLayout extraction 2), the
+whole comes to about 40 minutes on the schematic, before the slowdown of
+extracted netlists.

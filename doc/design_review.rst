@@ -31,13 +31,12 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
      - Tune once per ngspice run and do every analysis at that vtune. The
        Monte Carlo rows share the 30 samples of the response bench. Six
        corners run in CI, the other crossings once outside it.
-     - The note on CI time holds every bench built so far, timed on 2
-       cores (``taskset -c 0,1``) on commit 09d58ee: 41.2 CPU minutes and
-       24.0 minutes on 2 cores today. With the plan's figures for the parts
-       not built yet the total is 116 CPU minutes, about 61 minutes on 2
-       cores, so the unit tests (12.7 CPU minutes) and the buffer bench
-       (12.3) are to be shortened before more benches land. A whole
-       ``.ci/run`` pinned to 2 cores is not logged yet.
+     - The note on CI time holds a whole ``.ci/run`` on a clean clone
+       pinned to 2 cores (``taskset -c 0,1``) on commit 6a81729: 13.2
+       minutes of wall time with the thd bench and the attenuator fault,
+       after the unit tests came down from 9.1 to 2.0 minutes and the
+       buffer bench from 6.2 to 1.3. With the budgets of the parts not
+       built yet the whole comes to about 40 minutes on the schematic.
    * - DR-2
      - The attenuator fault (M2 at half width) raises the retuned third
        harmonic of X1 only 3.5 to 5.4 times, so the filter may still read

@@ -373,7 +373,7 @@ the first change of sign.
        window that ends on the first crest
 
 The figures below come from ``signoff sim signoff/gmc_filter.toml buffer
---schematic`` on the sources of commit a700eb9, which runs the runner at each corner
+--schematic`` on the sources of commit 242d458, which runs the runner at each corner
 through the project's own stretch rows ``buffer_*``.
 
 .. list-table::
