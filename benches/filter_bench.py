@@ -14,7 +14,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benches import fft, ngspice  # noqa: E402
+from benches import fft, ngspice, noise_groups  # noqa: E402
 from benches.runner import BenchError, assemble, options, read  # noqa: E402
 from gmc_filter import sizing  # noqa: E402
 
@@ -32,12 +32,14 @@ FIGURES = {
                                "supply_current_ua", "offset_mv", "psrr_db"),
     "gmc_filter_tuning_sweep_tb": ("tune_low_khz", "tune_high_khz"),
     "gmc_filter_thd_tb": ("vtune_v", "thd_f0_hz", "record_periods"),
+    "gmc_filter_noise_tb": ("vtune_v", "noise_uvrms", "sampled_noise_uvrms"),
 }
 # Benches whose last op is the tuned point, where the rows are read. Between the checked start and that op,
 # the bisection and the sweep visit vtune far from the tuned point, where the common mode may drift.
-TUNED = ("gmc_filter_response_tb", "gmc_filter_thd_tb")
-# the differential output of the thd deck, written in its run folder
+TUNED = ("gmc_filter_response_tb", "gmc_filter_thd_tb", "gmc_filter_noise_tb")
+# files that the thd and noise decks write in their run folder
 RECORD = "thd_record.txt"
+BY_DEVICE = "noise_by_device.txt"
 
 
 def expand(text, depth=0):
@@ -130,9 +132,10 @@ def run(deck, header, netlist, vdd, folder):
     guess = ngspice.write_nodesets(os.path.join(start, "start.ic"), os.path.join(folder, "start.nodeset"))
 
     text = assemble(body, os.path.abspath(header), os.path.abspath(netlist), values + [f".include {guess}"])
-    stale = os.path.join(folder, "bench", RECORD)
-    if os.path.exists(stale):
-        os.remove(stale)
+    for written in (RECORD, BY_DEVICE):
+        stale = os.path.join(folder, "bench", written)
+        if os.path.exists(stale):
+            os.remove(stale)
     figures = simulate(text, os.path.join(folder, "bench"), name)
     last = last_cm(figures, deck)
     left = [f"{node} {last[node]:.1f} mV" for node in NODES if last[node] > CM_WINDOW_MV]
@@ -174,7 +177,9 @@ def main(argv=None):
         result = report(figures, args.deck)
         if "thd_f0_hz" in result:
             result.update(distortion(figures, args.folder, args.deck))
-    except (BenchError, fft.RecordError, ngspice.SimulationError) as error:
+        if "noise_uvrms" in result:
+            result.update(noise_groups.figures(os.path.join(args.folder, "bench", BY_DEVICE)))
+    except (BenchError, fft.RecordError, noise_groups.NoiseError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     result["nodeset_pairs"] = len(retried)
