@@ -122,3 +122,14 @@ def test_command_line(tmp_path):
     bad = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "absent.txt")], capture_output=True, text=True)
     assert bad.returncode == 1
     assert bad.stderr.startswith("error: ")
+
+
+def test_noise_deck_fails_on_a_device_of_no_cell(tmp_path):
+    # the ideal ladder's only noisy devices are its supply and bias resistors, outside every cell
+    from bench_runs import build, run
+
+    deck = ROOT / "build" / "benches" / "gmc_filter_noise_tb.spice"
+    build(deck)
+    result = run(ROOT / "benches" / "filter_bench.py", deck, tmp_path, ROOT / "tests" / "cases" / "gmc_filter_ideal.spice")
+    assert result.returncode == 1
+    assert "inoise_total_r.xdut.rbias is not a device of the filter" in result.stderr
