@@ -25,6 +25,8 @@ BUILT = {
     "tables/ota_corners.csv": "build/sizing/ota_corners.csv",
 }
 PARAMS = "build/params"
+# the gm/ID sweeps that make ran for build/gmid, one deck a device and corner
+SWEEPS = "build/gmid/runs"
 # the offset deck's operating point at tt, which the mismatch decks take their held nodes from
 HELD = {"node_a": 8.483872e-02, "node_vbp": 7.246338e-01}
 VTUNE = 0.6123047
@@ -66,6 +68,9 @@ def main():
         shutil.copyfile(source, os.path.join(OUT, name))
     for name in primitive_params.params():
         shutil.copyfile(os.path.join(PARAMS, f"{name}.json"), os.path.join(OUT, "params", f"{name}.json"))
+    os.makedirs(os.path.join(OUT, "gmid"), exist_ok=True)
+    for run in sorted(os.listdir(SWEEPS)):
+        shutil.copyfile(os.path.join(SWEEPS, run, f"{run}.sp"), os.path.join(OUT, "gmid", f"{run}.sp"))
 
     rows = sizing.read_table(BUILT["tables/ota_corners.csv"])
     for corner in sizing.corners():
