@@ -43,7 +43,7 @@ build/gds/%.gds: $(LIBRARY) | kit
 	$(KLAYOUT) -r sg13g2_primitives/build.py -rd cell=$(call generator,$*) -rd out=$@ \
 	  $(if $(PARAMS_$*),-rd params=$(call params,$*))
 
-build/params/%.json: gmc_filter/primitive_params.py gmc_filter/sizing.py
+build/params/%.json: gmc_filter/primitive_params.py gmc_filter/ota.py gmc_filter/bias.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m gmc_filter.primitive_params $* > $@
 
@@ -58,20 +58,23 @@ $(SIZED:%=build/spice/%.spice): build/spice/%.spice: build/params/%.json $(LIBRA
 # the chosen OTA's bias and Gm target at each corner, which the OTA benches read
 CORNER_TABLE := build/sizing/ota_corners.csv
 corners: $(CORNER_TABLE)
-$(CORNER_TABLE): gmc_filter/sizing.py gmc_filter/synthesis.py gmc_filter/templates/ota.spice.j2 benches/ota_tune.ctl signoff/gmc_filter.limits.toml | kit
-	$(PYTHON) -m gmc_filter.sizing table --workers $(or $(WORKERS),2) --out $@
+$(CORNER_TABLE): gmc_filter/ota.py gmc_filter/synthesis.py gmc_filter/templates/ota.spice.j2 \
+  gmc_filter/templates/ota_sizing.cir.j2 gmc_filter/templates/ota_tune.ctl.j2 gmc_filter/templates/gm_tune.j2 \
+  sim/ngspice.py sim/corners.py signoff/gmc_filter.limits.toml | kit
+	$(PYTHON) -m gmc_filter.ota table --workers $(or $(WORKERS),2) --out $@
 
 # the OTA's netlist is rendered from its template at the chosen sizes
-build/spice/ota.spice: gmc_filter/sizing.py gmc_filter/templates/ota.spice.j2 gmc_filter/templates/devices.j2
+build/spice/ota.spice: gmc_filter/ota.py gmc_filter/templates/ota.spice.j2 gmc_filter/templates/devices.j2
 	@mkdir -p $(@D)
-	$(PYTHON) -m gmc_filter.sizing render --out $@
+	$(PYTHON) -m gmc_filter.ota render --out $@
 
-build/spice/ota_bias.spice: gmc_filter/sizing.py gmc_filter/templates/ota_bias.spice.j2 gmc_filter/templates/devices.j2
+build/spice/ota_bias.spice: gmc_filter/bias.py gmc_filter/ota.py gmc_filter/templates/ota_bias.spice.j2 gmc_filter/templates/devices.j2
 	@mkdir -p $(@D)
-	$(PYTHON) -m gmc_filter.sizing render-bias --out $@
+	$(PYTHON) -m gmc_filter.bias render --out $@
 
 # the output buffer's netlist, rendered from its template at the chosen sizes
-build/spice/out_buffer.spice: gmc_filter/buffer.py gmc_filter/templates/out_buffer.spice.j2 gmc_filter/templates/devices.j2 gmc_filter/sizing.py
+build/spice/out_buffer.spice: gmc_filter/buffer.py gmc_filter/templates/out_buffer.spice.j2 gmc_filter/templates/devices.j2 \
+  gmc_filter/ota.py gmc_filter/bias.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m gmc_filter.buffer render --out $@
 
@@ -110,11 +113,11 @@ build/schematic/gmc_filter.spice: xschem/gmc_filter.sch xschem/ota.sym xschem/ot
 	@! grep 'IS MISSING' $@
 
 FILTER_CELLS := build/spice/ota.spice build/spice/ota_bias.spice build/spice/out_buffer.spice
-build/spice/gmc_filter.spice: build/schematic/gmc_filter.spice $(FILTER_CELLS) gmc_filter/netlist.py gmc_filter/sizing.py $(LIBRARY)
+build/spice/gmc_filter.spice: build/schematic/gmc_filter.spice $(FILTER_CELLS) gmc_filter/netlist.py gmc_filter/ota.py $(LIBRARY)
 	$(PYTHON) -m gmc_filter.netlist build/schematic/gmc_filter.spice $(FILTER_CELLS) --out $@
 
 # gm/ID tables of both devices at the six corners, written together by one run
-$(TABLES) &: gmc_filter/gmid.py signoff/gmc_filter.limits.toml | kit
+$(TABLES) &: gmc_filter/gmid.py gmc_filter/templates/gmid_sweep.sp.j2 signoff/gmc_filter.limits.toml | kit
 	$(PYTHON) -m gmc_filter.gmid --out build/gmid
 
 # The kit's .spiceinit builds its paths from $PDK_ROOT/$PDK, so a wrong PDK stops here.
@@ -133,11 +136,11 @@ unit: all build/extracted/cap_array.spice
 # at ff_hot and the stack margins with the real bias cell are open in signoff/pending.
 sizing: $(CORNER_TABLE) | kit
 	@mkdir -p build
-	$(PYTHON) -m gmc_filter.sizing study --workers $(or $(WORKERS),4) > build/sizing_study.txt
+	$(PYTHON) -m gmc_filter.ota study --workers $(or $(WORKERS),4) > build/sizing_study.txt
 	$(PYTHON) -m gmc_filter.buffer study --workers $(or $(WORKERS),4) > build/buffer_study.txt
 	status=0; \
-	$(PYTHON) -m gmc_filter.sizing check --workers $(or $(WORKERS),4) || status=1; \
-	$(PYTHON) -m gmc_filter.sizing budget --workers $(or $(WORKERS),4) || status=1; \
+	$(PYTHON) -m gmc_filter.ota check --workers $(or $(WORKERS),4) || status=1; \
+	$(PYTHON) -m gmc_filter.budgets supply --workers $(or $(WORKERS),4) || status=1; \
 	exit $$status
 
 # pictures of drawn rows for the design notes, committed with doc/picture.py

@@ -11,8 +11,8 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benches import ngspice  # noqa: E402
 from benches.runner import BenchError, assemble, options, read  # noqa: E402
+from sim import ngspice  # noqa: E402
 
 OUTPUTS = 5
 MIRRORS = ("follower", *(f"itail{k}" for k in range(1, OUTPUTS + 1)))

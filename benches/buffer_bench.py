@@ -11,9 +11,11 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benches import held_samples, ngspice  # noqa: E402
+from benches import held_samples  # noqa: E402
 from benches.runner import BenchError, assemble, options, read  # noqa: E402
-from gmc_filter import buffer, sizing  # noqa: E402
+from gmc_filter import buffer  # noqa: E402
+from sim import ngspice  # noqa: E402
+from sim.corners import MIM_SCALE, CornerError, corner_named  # noqa: E402
 
 WAVEFORMS = "buffer_tran.txt"
 VECTORS = 3
@@ -52,7 +54,7 @@ def held_figures(path):
 
 
 def run(deck, corner, header, netlist, vdd, folder):
-    load = buffer.LOAD_F * sizing.MIM_SCALE[sizing.corner_named(corner).get("cap")]
+    load = buffer.LOAD_F * MIM_SCALE[corner_named(corner).get("cap")]
     for path, what in ((header, "header"), (netlist, "netlist")):
         read(path, what)
     text = assemble(read(deck, "deck"), os.path.abspath(header), os.path.abspath(netlist),
@@ -76,7 +78,7 @@ def main(argv=None):
     try:
         args = options(__doc__.splitlines()[0], os.path.join("build", "buffer_bench"), argv)
         figures = run(args.deck, args.corner, args.header, args.netlist, args.vdd, args.folder)
-    except (BenchError, held_samples.HeldSampleError, sizing.SizingError, ngspice.SimulationError) as error:
+    except (BenchError, held_samples.HeldSampleError, CornerError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures:

@@ -14,9 +14,10 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benches import fft, ngspice, noise_groups  # noqa: E402
+from benches import fft, noise_groups  # noqa: E402
 from benches.runner import BenchError, assemble, options, read  # noqa: E402
-from gmc_filter import sizing  # noqa: E402
+from gmc_filter import ota  # noqa: E402
+from sim import ngspice  # noqa: E402
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 MARKERS = {"* tune": "filter_tune.ctl", "* check": "filter_check.ctl", "* watch": "filter_watch.ctl",
@@ -56,7 +57,7 @@ def expand(text, depth=0):
     return "\n".join(lines)
 
 
-def nodeset(nodes, vcm=sizing.VCM):
+def nodeset(nodes, vcm=ota.VCM):
     return ".nodeset " + " ".join(f"v(xdut.{node}{side})={vcm:g}" for node in nodes for side in "pn")
 
 

@@ -2,22 +2,23 @@
 
 signoff calls it once a corner with SIGNOFF_CORNER, SIGNOFF_HEADER and
 SIGNOFF_NETLIST set. The deck is netlisted by xschem from a testbench
-schematic. Its line '* tune' is replaced by the shared tuning script, and the
+schematic. Its line '* tune' is replaced by the sizing's tail search, and the
 corner's Gm target and bench biases come from the sizing's corner table.
 """
 
 import os
 import sys
 
+import jinja2
+
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benches import ngspice  # noqa: E402
 from benches.runner import BenchError, options, read  # noqa: E402
-from gmc_filter import sizing  # noqa: E402
+from gmc_filter import ota  # noqa: E402
+from sim import ngspice  # noqa: E402
+from sim.corners import CornerError, read_table  # noqa: E402
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-TUNE = os.path.join(ROOT, "benches", "ota_tune.ctl")
-TABLE = os.path.join(ROOT, "build", "sizing", "ota_corners.csv")
+TABLE = ota.CORNER_TABLE
 MARKER = "* tune"
 # the tuning stops after a fixed number of steps, so a Gm it cannot reach is caught here
 TUNE_TOLERANCE = 0.01
@@ -46,10 +47,10 @@ def assemble(deck_text, tune_text, header, netlist, row, vdd):
 
 
 def run(deck, corner, header, netlist, vdd, folder, table=TABLE):
-    rows = sizing.read_table(table)
+    rows = read_table(table)
     if corner not in rows:
         raise BenchError(f"the corner table {table} has no corner {corner!r}")
-    text = assemble(read(deck, "deck"), read(TUNE, "tuning script"), os.path.abspath(header),
+    text = assemble(read(deck, "deck"), ota.tail_tuning(), os.path.abspath(header),
                     os.path.abspath(netlist), rows[corner], vdd)
     target = os.path.join(folder, os.path.basename(deck))
     os.makedirs(folder, exist_ok=True)
@@ -62,14 +63,14 @@ def main(argv=None):
     try:
         args = options(__doc__.splitlines()[0], os.path.join("build", "ota_bench"), argv, extra=(("--table", TABLE),))
         figures = run(args.deck, args.corner, args.header, args.netlist, args.vdd, args.folder, args.table)
-    except (BenchError, sizing.SizingError, ngspice.SimulationError) as error:
+    except (BenchError, CornerError, jinja2.TemplateError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if not figures:
         print(f"error: {args.deck} printed no figure", file=sys.stderr)
         return 1
     tuned = [value for name, value in figures if name == "tuned_gm"]
-    target = sizing.read_table(args.table)[args.corner]["gm_target"]
+    target = read_table(args.table)[args.corner]["gm_target"]
     if len(tuned) != 1 or abs(tuned[0] / target - 1) > TUNE_TOLERANCE:
         found = f"{tuned[0]:.4g} A/V" if len(tuned) == 1 else "no single tuned Gm"
         print(f"error: the tuning reached {found} against a target of {target:.4g} A/V", file=sys.stderr)

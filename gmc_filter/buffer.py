@@ -8,10 +8,11 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 
-from benches import ngspice
-from gmc_filter import sizing, synthesis
+from gmc_filter import bias, decks, ota, synthesis
+from sim import ngspice
+from sim.corners import LIBRARIES, MIM_SCALE, CornerError, corners
 
-VCM = sizing.VCM
+VCM = ota.VCM
 LOAD_F = 0.5e-12
 SWING_V = 0.1
 BIAS_A = 100e-9
@@ -19,7 +20,7 @@ STEP_V = 0.01
 # a node with nothing on it but the buffer's own drains still has some wiring
 BARE_LOAD_F = 1e-15
 
-ROOM_V = sizing.MARGIN_V
+ROOM_V = ota.MARGIN_V
 CM_LIMIT_V = 3e-3
 SUPPLY_LIMIT_A = 4e-6
 TAU_LIMIT_S = 0.2e-6
@@ -47,7 +48,7 @@ def device(w, l, count=1, series=1):
 
 
 # every current is a copy of the bias cell's reference, so each unit is the same composite device
-REFERENCE = sizing.bias_sizes()["reference"]
+REFERENCE = bias.bias_sizes()["reference"]
 
 
 def unit(count):
@@ -94,8 +95,8 @@ OUTPUT_DEVICE = {"miller": ("output", "MOp")}
 
 def render(chosen=None, title=None):
     chosen = chosen or CHOSEN
-    return sizing.environment().get_template("out_buffer.spice.j2").render(
-        sizes=chosen.sizes, topology=chosen.topology, compensation=chosen.compensation,
+    return decks.render(
+        "out_buffer.spice.j2", sizes=chosen.sizes, topology=chosen.topology, compensation=chosen.compensation,
         title=title or f"{chosen.name}: {chosen.notes}")
 
 
@@ -122,7 +123,7 @@ def miller_capacitance(chosen, corner):
     """The Miller capacitor, a square MIM cell, at the corner's MIM value."""
     if not chosen.compensation:
         return 0.0
-    return synthesis.unit_capacitance(chosen.compensation["side_um"]) * sizing.MIM_SCALE[corner.get("cap")]
+    return synthesis.unit_capacitance(chosen.compensation["side_um"]) * MIM_SCALE[corner.get("cap")]
 
 
 # mismatch coefficients of the kit
@@ -179,7 +180,7 @@ def device_sigmas(spec, coefficients):
 def member(chosen, entry):
     """The ngspice name of the first unit of one group member."""
     group, name = entry[0], entry[1]
-    return sizing.instance(name, chosen.sizes[group])
+    return ota.instance(name, chosen.sizes[group])
 
 
 def offset_sigma(chosen, figures, coefficients):
@@ -205,112 +206,29 @@ def offset_sigma(chosen, figures, coefficients):
 
 def reference_diode():
     """The bias cell's reference diode, fingers in series from vss, as the bench stand-in."""
-    series = REFERENCE["series"]
-    lines = []
-    for finger in range(series):
-        drain = "vbn" if finger == series - 1 else f"ref_{finger + 1}"
-        source = "vss" if finger == 0 else f"ref_{finger}"
-        lines.append(f"xref_{finger + 1} {drain} vbn {source} vss sg13_lv_nmos w={REFERENCE['w']}u l={REFERENCE['l']}u ng=1")
-    return "\n".join(lines)
+    return decks.render("reference_diode.j2", reference=REFERENCE).rstrip("\n")
 
-
-
-DECK = """Output buffer at {name}
-.lib cornerMOSlv.lib {library}
-.lib cornerCAP.lib cap_{cap}
-.temp {temp}
-.option tnom=27 gmin=1e-15
-.include out_buffer.spice
-
-vdd vdd 0 {vdd}
-vss vss 0 0
-vcm vcm 0 {vcm}
-
-* bias stand-in: 100 nA from its own supply into the reference diode
-vbias vbias 0 {vdd}
-ibias vbias vbn {bias}
-{reference}
-
-* inn mirrors inp about vcm, so vip alone sets half the differential input
-vip inp vcm dc 0 ac 0.5 pulse(0 {step} 0.2u 1n 1n 10u 20u)
-ein inn vcm inp vcm -1
-
-cloadp outp vss {load}
-cloadn outn vss {load}
-
-xbuf inp inn outp outn vbn vcm vdd vss out_buffer
-
-.control
-{levels}
-* at vcm
-alter @vip[dc] = 0
-op
-let supply_a = -i(vdd)
-let cm = (v(outp) + v(outn)) / 2
-let out_start = v(outp)
-set out_start = "$&out_start"
-print supply_a cm
-{device_lines}
-
-* gain and input admittance, the differential input of 1 V
-ac lin 1 10 10
-let gin_p = real(-i(vip) / v(inp))
-let gin_n = real(-i(ein) / v(inn))
-print gin_p gin_n
-ac lin 1 10k 10k
-let gain_10k_db = db(v(outp) - v(outn))
-let cin_p = imag(-i(vip) / v(inp)) / (2 * pi * 10k)
-let cin_n = imag(-i(ein) / v(inn)) / (2 * pi * 10k)
-print gain_10k_db cin_p cin_n
-
-* a {step_mv:g} mV step a side into bare outputs
-alter cloadp = {bare}
-alter cloadn = {bare}
-tran 1n 1.2u
-meas tran out_peak max v(outp) from=0.2u to=1.2u
-meas tran out_end find v(outp) at=1.2u
-let bare_overshoot_pct = (out_peak - out_end) / (out_end - $out_start) * 100
-print bare_overshoot_pct
-.endc
-.end
-"""
 
 LEVELS = (("low", -SWING_V), ("high", SWING_V), ("mid", 0.0))
-
-
-def room_lines(tag, watched):
-    lines = []
-    for name, kind, _ in watched:
-        path = f"@n.xbuf.x{name.lower()}.nsg13_lv_{kind}"
-        lines.append(f"let room_{tag}_{name.lower()} = abs({path}[vds]) - abs({path}[vdss])")
-    lines.append("print " + " ".join(f"room_{tag}_{name.lower()}" for name, _, _ in watched))
-    return lines
 
 
 def corner_deck(chosen, corner):
     netlist = render(chosen)
     watched = [entry for entry in devices(netlist) if not entry[2]]
-    levels = []
-    for tag, level in LEVELS:
-        levels += [f"* {tag}: {level * 1e3:+.0f} mV a side", f"alter @vip[dc] = {level}", "op",
-                   f"let error_{tag} = v(outp) - v(inp)", f"print error_{tag}", *room_lines(tag, watched), ""]
     named = {name.lower(): (name, kind) for name, kind, _ in devices(netlist)}
     wanted = {member(chosen, entry) for entry in OFFSET_GROUPS[chosen.topology]} | {LOOP_DEVICE[chosen.topology].lower()}
     if chosen.topology in OUTPUT_DEVICE:
         group, name = OUTPUT_DEVICE[chosen.topology]
-        wanted.add(sizing.instance(name, chosen.sizes[group]).lower())
-    device_lines = []
-    for name in sorted(wanted):
-        if name not in named:
-            raise BufferError(f"{chosen.name}: no device {name} in the netlist")
-        path = f"@n.xbuf.x{name}.nsg13_lv_{named[name][1]}"
-        device_lines += [f"let gm_{name} = {path}[gm]", f"let id_{name} = {path}[ids]", f"print gm_{name} id_{name}"]
-    scale = sizing.MIM_SCALE[corner.get("cap")]
-    return DECK.format(
-        name=corner["name"], library=sizing.LIBRARIES[corner["process"]], cap=corner.get("cap") or "typ",
-        temp=corner["temp"], vdd=float(corner["vdd"]), vcm=VCM, bias=BIAS_A, reference=reference_diode(),
-        step=STEP_V, step_mv=STEP_V * 1e3, load=LOAD_F * scale, bare=BARE_LOAD_F, levels="\n".join(levels),
-        device_lines="\n".join(device_lines))
+        wanted.add(ota.instance(name, chosen.sizes[group]).lower())
+    missing = sorted(wanted - set(named))
+    if missing:
+        raise BufferError(f"{chosen.name}: no device {missing[0]} in the netlist")
+    return decks.render(
+        "buffer_sizing.cir.j2", name=corner["name"], library=LIBRARIES[corner["process"]], cap=corner.get("cap") or "typ",
+        temp=corner["temp"], vdd=float(corner["vdd"]), vcm=VCM, bias=BIAS_A, reference=REFERENCE, step=STEP_V,
+        step_mv=STEP_V * 1e3, load=LOAD_F * MIM_SCALE[corner.get("cap")], bare=BARE_LOAD_F, levels=LEVELS,
+        watched=[(name.lower(), kind) for name, kind, _ in watched],
+        measured=[(name, named[name][1]) for name in sorted(wanted)])
 
 
 def run_corner(chosen, corner, folder):
@@ -340,7 +258,7 @@ def corner_figures(chosen, corner, figures, coefficients):
         name = min(found, key=found.get)
         return found[name], names.get(name, name)
 
-    load = LOAD_F * sizing.MIM_SCALE[corner.get("cap")]
+    load = LOAD_F * MIM_SCALE[corner.get("cap")]
     loop_gm = figures[f"gm_{LOOP_DEVICE[chosen.topology].lower()}"]
     result = {
         "supply_a": figures["supply_a"],
@@ -356,7 +274,7 @@ def corner_figures(chosen, corner, figures, coefficients):
     }
     if chosen.compensation:
         group, name = OUTPUT_DEVICE[chosen.topology]
-        unit = sizing.instance(name, chosen.sizes[group]).lower()
+        unit = ota.instance(name, chosen.sizes[group]).lower()
         output_gm = figures[f"gm_{unit}"] * chosen.sizes[group]["count"]
         result["output_gm_s"] = output_gm
         result["tau_s"] = miller_capacitance(chosen, corner) / loop_gm
@@ -372,7 +290,7 @@ def corner_figures(chosen, corner, figures, coefficients):
 
 def size_all(chosen, workers, folder):
     coefficients = pelgrom()
-    every = sizing.corners()
+    every = corners()
 
     def one(corner):
         figures = run_corner(chosen, corner, os.path.join(folder, chosen.name, corner["name"]))
@@ -457,7 +375,7 @@ def main(argv=None):
         else:
             sys.stdout.write(text)
         return 0
-    except (BufferError, sizing.SizingError, ngspice.SimulationError) as error:
+    except (BufferError, CornerError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

@@ -13,7 +13,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from benches import ngspice
+from gmc_filter import decks
+from sim import ngspice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LIMITS = os.path.join(ROOT, "signoff", "gmc_filter.limits.toml")
@@ -28,22 +29,6 @@ STEP_V = 0.005
 COLUMNS = ("corner", "l_um", "vgs", "id_a_per_um", "gm_id", "vdss", "gain", "gate_s_per_um2")
 FIGURES = COLUMNS[2:]
 OPERATING_POINT = ("ids", "gds", "vdss", "ige")
-
-DECK = """gm/ID sweep of {model} at {corner}
-.lib cornerMOSlv.lib mos_{process}
-.temp {temp:g}
-{instances}
-Vd d 0 {vd:g}
-Vg g 0 0
-.control
-save {vectors}
-dc Vg 0 {vg_end:g} {vg_step:g}
-set wr_singlescale
-set wr_vecnames
-wrdata sweep.txt {vectors}
-.endc
-.end
-"""
 
 
 class TableError(Exception):
@@ -79,16 +64,19 @@ def device_path(model, index):
     return f"@n.xm{index}.n{model}"
 
 
+def sweep_deck(device, corner, lengths, step):
+    model, polarity = DEVICES[device]
+    vectors = " ".join(f"{device_path(model, index)}[{name}]"
+                       for index in range(1, len(lengths) + 1) for name in OPERATING_POINT)
+    return decks.render("gmid_sweep.sp.j2", model=model, corner=corner.name, process=corner.process,
+                        temp=corner.temp, width=WIDTH_UM, lengths=lengths, vd=polarity * corner.vdd / 2,
+                        vectors=vectors, vg_end=polarity * corner.vdd, vg_step=polarity * step)
+
+
 def sweep(device, corner, lengths, step, folder):
     """Rows of one device at one corner, every length side by side on a shared gate and drain."""
     model, polarity = DEVICES[device]
-    instances = "\n".join(f"XM{index} d g 0 0 {model} w={WIDTH_UM:g}u l={length:g}u"
-                          for index, length in enumerate(lengths, 1))
-    vectors = " ".join(f"{device_path(model, index)}[{name}]"
-                       for index in range(1, len(lengths) + 1) for name in OPERATING_POINT)
-    deck = DECK.format(model=model, corner=corner.name, process=corner.process, temp=corner.temp,
-                       instances=instances, vd=polarity * corner.vdd / 2, vectors=vectors,
-                       vg_end=polarity * corner.vdd, vg_step=polarity * step)
+    deck = sweep_deck(device, corner, lengths, step)
 
     os.makedirs(folder, exist_ok=True)
     deck_path = os.path.join(folder, f"{device}_{corner.name}.sp")

@@ -5,7 +5,7 @@ import os
 import re
 import sys
 
-from gmc_filter import sizing
+from gmc_filter import ota
 from sg13g2_primitives import cap_array, kit
 
 SUBCKT = re.compile(r"^\.subckt\s+(\S+)", re.MULTILINE | re.IGNORECASE)
@@ -70,7 +70,7 @@ def main(argv=None):
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     try:
-        text = assemble(read(args.top), [read(path) for path in args.cells], sizing.CHOSEN.unit_um)
+        text = assemble(read(args.top), [read(path) for path in args.cells], ota.CHOSEN.unit_um)
     except (NetlistError, kit.KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -13,8 +13,9 @@ from dataclasses import replace
 
 import numpy as np
 
-from benches import ngspice
-from gmc_filter import buffer, sizing, synthesis
+from gmc_filter import buffer, ota, synthesis
+from sim import ngspice
+from sim.corners import LIBRARIES, LIMITS, MIM_SCALE, CornerError, corner_named, corners, read_limits, read_table
 
 BAND_HZ = (1.0, 30e3)
 POINTS_PER_DECADE = 50
@@ -119,7 +120,7 @@ op
 def device_lines(prefix, devices, sizes):
     lines = []
     for role, name, group, kind in devices:
-        path = f"@n.{prefix}.x{sizing.instance(name, sizes[group])}.nsg13_lv_{kind}"
+        path = f"@n.{prefix}.x{ota.instance(name, sizes[group])}.nsg13_lv_{kind}"
         names = [f"{quantity}_{role}" for quantity in QUANTITIES]
         lines += [f"let {label} = {path}[{quantity}]" for label, quantity in zip(names, QUANTITIES)]
         lines.append("print " + " ".join(names))
@@ -130,8 +131,8 @@ def ota_deck(chosen, corner, row):
     if not chosen.telescopic:
         raise NoiseError(f"{chosen.name}: the noise deck drives vcasp, which only the telescopic stack has")
     return OTA_DECK.format(
-        name=corner["name"], library=sizing.LIBRARIES[corner["process"]], temp=corner["temp"],
-        biases=sizing.tuned_biases(chosen, corner, row["tuned_tail"], row["vcasn"], f"vcasp vcasp 0 {row['vcasp']}"),
+        name=corner["name"], library=LIBRARIES[corner["process"]], temp=corner["temp"],
+        biases=ota.tuned_biases(chosen, corner, row["tuned_tail"], row["vcasn"], f"vcasp vcasp 0 {row['vcasp']}"),
         device_lines=device_lines("xo", NOISE_DEVICES, chosen.sizes))
 
 
@@ -140,9 +141,9 @@ def buffer_deck(chosen, corner):
         raise NoiseError(f"{chosen.name}: the noise estimate knows the two-stage buffer only, not {chosen.topology}")
     cap = corner.get("cap") or "typ"
     return BUFFER_DECK.format(
-        name=corner["name"], library=sizing.LIBRARIES[corner["process"]], cap=cap, temp=corner["temp"],
-        vdd=float(corner["vdd"]), vcm=sizing.VCM, bias=buffer.BIAS_A, reference=buffer.reference_diode(),
-        load=buffer.LOAD_F * sizing.MIM_SCALE[corner.get("cap")],
+        name=corner["name"], library=LIBRARIES[corner["process"]], cap=cap, temp=corner["temp"],
+        vdd=float(corner["vdd"]), vcm=ota.VCM, bias=buffer.BIAS_A, reference=buffer.reference_diode(),
+        load=buffer.LOAD_F * MIM_SCALE[corner.get("cap")],
         device_lines=device_lines("xbuf", BUFFER_DEVICES, chosen.sizes))
 
 
@@ -201,7 +202,7 @@ def run_deck(text, netlist_name, netlist, folder, deck_name):
 
 
 def ota_point(chosen, corner, row, folder):
-    log = run_deck(ota_deck(chosen, corner, row), "ota.spice", sizing.render(chosen), folder, "noise_point.cir")
+    log = run_deck(ota_deck(chosen, corner, row), "ota.spice", ota.render(chosen), folder, "noise_point.cir")
     return read_printout(log, needed_names(NOISE_DEVICES, OTA_FIGURES))
 
 
@@ -246,7 +247,7 @@ def referred(white, flicker, scale):
 
 def ota_sources(figures, chosen=None):
     """{group: (white, flicker)} of one OTA, referred to its differential input (vd1 - vd2)."""
-    sizes = (chosen or sizing.CHOSEN).sizes
+    sizes = (chosen or ota.CHOSEN).sizes
     point = {role: group_point(figures, role, sizes[group]) for role, _, group, _ in NOISE_DEVICES}
     attenuation = positive(figures, "gain_attenuator")
     gain = positive(figures, "gain_channel")
@@ -400,9 +401,9 @@ def worst_corner(table):
     return name, rms(table[name]["total"])
 
 
-def stretch_limit_v(path=sizing.LIMITS):
+def stretch_limit_v(path=LIMITS):
     """The stretch row's bound on the input-referred noise, in V rms."""
-    for spec in sizing.read_limits(path).get("spec", []):
+    for spec in read_limits(path).get("spec", []):
         if spec.get("name") == LIMIT_ROW and "max" in spec:
             return float(spec["max"]) * 1e-6
     raise NoiseError(f"{path} has no {LIMIT_ROW} row with a max")
@@ -431,16 +432,16 @@ def corner_noise(chosen, corner, row, folder):
     figures = ota_point(chosen, corner, row, os.path.join(folder, "ota"))
     buffer_figures = buffer_point(buffer.CHOSEN, corner, os.path.join(folder, "buffer"))
     frequencies = frequency_grid()
-    otas, response = transfers(sizing.node_model(chosen, corner, row, row["gm_target"]), frequencies)
+    otas, response = transfers(ota.node_model(chosen, corner, row, row["gm_target"]), frequencies)
     result = filter_noise(ota_sources(figures, chosen), buffer_source(buffer_figures), otas, response, frequencies)
     result["figures"] = figures
     return result
 
 
 def noise_all(workers, folder, names=None, table_path=None, chosen=None):
-    chosen = chosen or sizing.CHOSEN
-    rows = sizing.read_table(table_path or os.path.join(sizing.ROOT, "build", "sizing", "ota_corners.csv"))
-    every = [sizing.corner_named(name) for name in names] if names else sizing.corners()
+    chosen = chosen or ota.CHOSEN
+    rows = read_table(table_path or ota.CORNER_TABLE)
+    every = [corner_named(name) for name in names] if names else corners()
     missing = [corner["name"] for corner in every if corner["name"] not in rows]
     if missing:
         raise NoiseError(f"the corner table has no {', '.join(missing)}")
@@ -486,7 +487,7 @@ def main(argv=None):
     try:
         table = noise_all(args.workers, args.folder, args.corner)
         limit = stretch_limit_v()
-    except (NoiseError, sizing.SizingError, buffer.BufferError, synthesis.SynthesisError) as error:
+    except (NoiseError, ota.SizingError, CornerError, buffer.BufferError, synthesis.SynthesisError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(report(table))

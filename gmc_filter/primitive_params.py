@@ -8,7 +8,7 @@ and instance names of their templates (gmc_filter/templates/).
 import json
 import sys
 
-from gmc_filter import sizing
+from gmc_filter import bias, ota
 
 
 def group(name, size, d, g, s):
@@ -17,13 +17,13 @@ def group(name, size, d, g, s):
 
 
 def cap_array(chosen=None):
-    return {"unit": (chosen or sizing.CHOSEN).unit_um}
+    return {"unit": (chosen or ota.CHOSEN).unit_um}
 
 
 def rows(chosen=None):
-    chosen = chosen or sizing.CHOSEN
+    chosen = chosen or ota.CHOSEN
     if not chosen.telescopic:
-        raise sizing.SizingError(f"{chosen.name} has no PMOS cascodes, and its rows are not drawn")
+        raise ota.SizingError(f"{chosen.name} has no PMOS cascodes, and its rows are not drawn")
     sizes = chosen.sizes
     return {
         # Both sides' loads and trims, the replica load and the trim diode, each group centred on the row,
@@ -69,7 +69,7 @@ def rows(chosen=None):
 
 
 def bias_reference_row(chosen=None):
-    sizes = sizing.bias_sizes(chosen)
+    sizes = bias.bias_sizes(chosen)
     return {
         "name": "bias_reference_row", "kind": "nmos",
         "groups": [group("mref", sizes["reference"], "ibias", "ibias", "vss"),

@@ -8,10 +8,10 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, build_lock, kit_environment
-from gmc_filter import sizing
+from sim.corners import LIBRARIES, corners
 
 ROOT = Path(ROOT)
-CORNERS = {corner["name"]: corner for corner in sizing.corners()}
+CORNERS = {corner["name"]: corner for corner in corners()}
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 SYNTHETIC = ROOT / "tests" / "cases" / "synthetic_ota.spice"
 OTA_PORTS = "in1p in1n in2p in2n outp outn itail vbp vcasn vcasp vcm vdd vss"
@@ -39,7 +39,7 @@ def header(folder, corner):
     """The models and temperature of one corner, as signoff writes them."""
     models = Path(kit_environment()["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     path = folder / f"{corner['name']}.lib"
-    path.write_text(f".lib {models / 'cornerMOSlv.lib'} {sizing.LIBRARIES[corner['process']]}\n"
+    path.write_text(f".lib {models / 'cornerMOSlv.lib'} {LIBRARIES[corner['process']]}\n"
                     f".lib {models / 'cornerCAP.lib'} cap_{corner.get('cap', 'typ')}\n"
                     f".temp {corner['temp']}\n")
     return path

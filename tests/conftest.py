@@ -150,13 +150,14 @@ def kit_env():
 @pytest.fixture(scope="session")
 def bias_at_tt(tmp_path_factory):
     """The sizing's bias deck at tt on the corner table's Gm target: one OTA tuned by vtune on the real bias cell."""
-    from gmc_filter import sizing
+    from gmc_filter import bias, ota
+    from sim.corners import corner_named, read_table
 
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    rows = sizing.read_table(os.path.join(ROOT, "build", "sizing", "ota_corners.csv"))
+    rows = read_table(ota.CORNER_TABLE)
     folder = tmp_path_factory.mktemp("bias_tt")
     with pytest.MonkeyPatch.context() as patch:
         for name, value in kit_environment(OMP_NUM_THREADS="1", OMP_THREAD_LIMIT="1").items():
             patch.setenv(name, value)
-        return sizing.run_bias_corner(None, sizing.corner_named("tt"), rows["tt"]["gm_target"], str(folder))
+        return bias.run_bias_corner(None, corner_named("tt"), rows["tt"]["gm_target"], str(folder))

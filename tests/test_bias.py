@@ -7,9 +7,10 @@ import pytest
 
 import bench_runs
 from bench_runs import CORNERS, FIGURE, RUNNER_ENVIRONMENT, header, printed
-from benches import bias_bench, ngspice
+from benches import bias_bench
 from conftest import ROOT, kit_environment
-from gmc_filter import sizing
+from gmc_filter import bias
+from sim import ngspice
 
 ROOT = Path(ROOT)
 RUNNER = ROOT / "benches" / "bias_bench.py"
@@ -36,16 +37,16 @@ def cell_alone(folder):
     """Currents of the rendered cell on the bench's loads, from a deck of its own, in nA."""
     folder.mkdir(parents=True, exist_ok=True)
     corner = CORNERS["tt"]
-    bias = sizing.bias_sizes()
+    sizes = bias.bias_sizes()
     lines = ["bias cell alone at tt", f".include {header(folder, corner)}", f".include {NETLIST}",
              f"vdd vdd 0 {corner['vdd']}", "vss vss 0 0", "vcm vcm 0 0.7", "vtune vtune 0 0.6",
-             f"iref vdd ibias {sizing.IBIAS_A}",
+             f"iref vdd ibias {bias.IBIAS_A}",
              f"xcell ibias vtune vcm {' '.join(OUTPUTS)} vbp vcasn vcasp vdd vss ota_bias",
              "xsource held vbp vdd vdd sg13_lv_pmos w=1u l=5u ng=1", "vheld held 0 0.55"]
     for output in OUTPUTS:
         lines += [f"x{output}_{unit} {output} {output} vss vss sg13_lv_nmos w=2u l=5u ng=1" for unit in range(1, 5)]
     lines += [".control", "op",
-              f"let alone_tuning = ({sizing.current_sum('xcell.xmtune', bias['tuning'], 'nmos')}) * 1e9",
+              f"let alone_tuning = ({bias.current_sum('xcell.xmtune', sizes['tuning'], 'nmos')}) * 1e9",
               "let alone_follower = abs(@n.xsource.nsg13_lv_pmos[ids]) * 1e9",
               "print alone_tuning alone_follower"]
     for output in OUTPUTS:
@@ -84,7 +85,7 @@ def runs(built, tmp_path_factory):
 
 def targets(figures):
     """{mirror: (current, design target)} in nA, from the bench's printed currents."""
-    found = {"follower": (figures["follower_na"], 2 * sizing.IBIAS_A * 1e9)}
+    found = {"follower": (figures["follower_na"], 2 * bias.IBIAS_A * 1e9)}
     found.update({output: (figures[f"{output}_na"], figures["tuning_na"]) for output in OUTPUTS})
     return found
 

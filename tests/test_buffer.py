@@ -12,9 +12,11 @@ import pytest
 
 import bench_runs
 from bench_runs import CORNERS, RUNNER_ENVIRONMENT, header, printed
-from benches import buffer_bench, held_samples, ngspice
+from benches import buffer_bench, held_samples
 from conftest import ROOT, kit_environment
-from gmc_filter import buffer, sizing
+from gmc_filter import buffer
+from sim import ngspice
+from sim.corners import MIM_SCALE
 
 ROOT = Path(ROOT)
 RUNNER = ROOT / "benches" / "buffer_bench.py"
@@ -71,7 +73,7 @@ def ideal_figures(conductance, corner):
     Each copy is a single pole on its load. The held copy sees the switch's on-resistance in series
     and the open reset switch's leak to vcm, and starts from vcm at every connection.
     """
-    load = buffer.LOAD_F * sizing.MIM_SCALE[corner.get("cap")]
+    load = buffer.LOAD_F * MIM_SCALE[corner.get("cap")]
     series = 1 / (1 / conductance + RON)
     held_gain = series / (series + 1 / ROFF + 1j * OMEGA * load)
     fixed_gain = conductance / (conductance + 1j * OMEGA * load)

@@ -6,11 +6,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from benches import ngspice
 from checks import cap_centroids
 from conftest import ROOT, build_layouts, kit_environment
-from gmc_filter import sizing
+from gmc_filter import ota
 from sg13g2_primitives import cap_array, kit
+from sim import ngspice
 
 ROOT = Path(ROOT)
 EXTRACTED = ROOT / "build" / "extracted" / "cap_array.spice"
@@ -174,7 +174,7 @@ def test_built_array_is_at_the_filters_unit():
     schematic = ROOT / "build" / "spice" / "cap_array.spice"
     if not schematic.is_file():
         pytest.fail(f"{schematic} is missing: run 'make' first")
-    assert built_unit_um(schematic.read_text()) == sizing.CHOSEN.unit_um
+    assert built_unit_um(schematic.read_text()) == ota.CHOSEN.unit_um
 
 
 def test_extracted_unit_capacitance(tmp_path, monkeypatch):

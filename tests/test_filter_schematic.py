@@ -6,7 +6,7 @@ from collections import Counter
 import pytest
 
 from conftest import ROOT, kit_environment, make
-from gmc_filter import sizing
+from gmc_filter import ota
 from sg13g2_primitives import cap_array
 from test_xschem import bench_decks, copy_schematics, symbol_pins
 
@@ -153,7 +153,7 @@ def test_capacitor_cells_at_chosen_unit(assembled):
     array = re.search(r"^\.subckt cap_array .*?^\.ends", assembled, re.MULTILINE | re.DOTALL).group(0)
     sizes = re.findall(r"\bcap_cmim\s+w=([\d.]+)u\s+l=([\d.]+)u", array)
     assert len(sizes) == sum(cap_array.CAPACITORS.values())
-    assert {float(size) for pair in sizes for size in pair} == {sizing.CHOSEN.unit_um}
+    assert {float(size) for pair in sizes for size in pair} == {ota.CHOSEN.unit_um}
 
 
 def test_says_generated(assembled):

@@ -1,10 +1,12 @@
 import pytest
 
 from bench_runs import CORNERS, ROOT, build, header
-from benches import filter_bench, ngspice
+from benches import filter_bench
 from benches.runner import assemble
 from conftest import kit_environment
-from gmc_filter import buffer, sizing
+from gmc_filter import bias, buffer
+from sim import ngspice
+from sim.corners import corner_named
 
 RESPONSE = ROOT / "build" / "benches" / "gmc_filter_response_tb.spice"
 NETLIST = ROOT / "build" / "spice" / "gmc_filter.spice"
@@ -61,8 +63,8 @@ def budget(bias_at_tt, tmp_path_factory):
     with pytest.MonkeyPatch.context() as patch:
         for key, value in kit_environment(OMP_NUM_THREADS="1").items():
             patch.setenv(key, value)
-        buffers = buffer.run_corner(buffer.CHOSEN, sizing.corner_named("tt"), str(folder))
-    return sizing.OTAS * bias_at_tt["ota_supply_a"] + bias_at_tt["bias_supply_a"] + buffers["supply_a"]
+        buffers = buffer.run_corner(buffer.CHOSEN, corner_named("tt"), str(folder))
+    return bias.OTAS * bias_at_tt["ota_supply_a"] + bias_at_tt["bias_supply_a"] + buffers["supply_a"]
 
 
 @pytest.fixture(scope="module")

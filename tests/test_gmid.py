@@ -5,9 +5,9 @@ import sys
 import numpy as np
 import pytest
 
-from benches import ngspice
 from conftest import ROOT, kit_environment
 from gmc_filter import gmid
+from sim import ngspice
 
 HEADER = ",".join(gmid.COLUMNS)
 

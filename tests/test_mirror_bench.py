@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from benches import ngspice
 from conftest import ROOT, kit_environment
+from sim import ngspice
 
 ROOT = Path(ROOT)
 SCHEMATIC = ROOT / "build" / "spice" / "cascode_mirror.spice"

@@ -4,8 +4,8 @@ import sys
 
 import pytest
 
-from benches import ngspice
 from conftest import ROOT, kit_environment
+from sim import ngspice
 
 DECK = os.path.join(ROOT, "tests", "cases", "nmos_op.sp")
 
@@ -19,7 +19,7 @@ def test_operating_point_runs_with_the_kit(tmp_path, monkeypatch):
 
 
 def test_wrong_pdk_names_the_missing_file(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "benches.ngspice", DECK, "--folder", str(tmp_path)],
+    result = subprocess.run([sys.executable, "-m", "sim.ngspice", DECK, "--folder", str(tmp_path)],
                             cwd=ROOT, env=kit_environment(PDK="nokit"), capture_output=True, text=True)
     assert result.returncode != 0
     assert "nokit/libs.tech/ngspice/osdi/psp103.osdi" in result.stderr

@@ -7,7 +7,7 @@ import pytest
 from bench_runs import ROOT, build, printed, run
 from benches import noise_groups
 from conftest import kit_environment
-from gmc_filter import noise, sizing, synthesis
+from gmc_filter import budgets, noise, ota, synthesis
 
 RECORDED = ROOT / "tests" / "cases" / "noise_tt_op.txt"
 RUNNER = ROOT / "benches" / "filter_bench.py"
@@ -156,12 +156,12 @@ def test_negative_density_fails():
 # the ladder
 
 def test_transfers_at_dc_are_the_offset_weights():
-    ladder = synthesis.array_ladder(sizing.CHOSEN.unit_um, GM, gout=10e-9)
+    ladder = synthesis.array_ladder(ota.CHOSEN.unit_um, GM, gout=10e-9)
     otas, response = noise.transfers(ladder, [1e-6])
-    weights = sizing.ladder_weights(ladder)
+    weights = budgets.ladder_weights(ladder)
     assert list(otas) == list(weights)
-    for ota, weight in weights.items():
-        assert otas[ota][0].real == pytest.approx(weight, rel=1e-6)
+    for name, weight in weights.items():
+        assert otas[name][0].real == pytest.approx(weight, rel=1e-6)
     assert abs(response[0]) == pytest.approx(abs(ladder.response([1e-6])[0]), rel=1e-12)
 
 

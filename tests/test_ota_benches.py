@@ -9,9 +9,9 @@ import pytest
 from scipy.optimize import brentq
 
 from bench_runs import FIGURE, RUNNER_ENVIRONMENT, SYNTHETIC, build, header, synthetic_netlist
-from benches import ngspice
 from conftest import ROOT, kit_environment
-from gmc_filter import sizing
+from sim import ngspice
+from sim.corners import corners, read_table
 
 ROOT = Path(ROOT)
 RUNNER = ROOT / "benches" / "ota_bench.py"
@@ -23,7 +23,7 @@ DECKS = {
 OTA = ROOT / "build" / "spice" / "ota.spice"
 TABLE = ROOT / "build" / "sizing" / "ota_corners.csv"
 SYNTHETIC_TABLE = ROOT / "tests" / "cases" / "synthetic_ota_corners.csv"
-CORNERS = {corner["name"]: corner for corner in sizing.corners()}
+CORNERS = {corner["name"]: corner for corner in corners()}
 WORKERS = 2
 
 
@@ -128,7 +128,7 @@ def crossing(response):
 @pytest.fixture(scope="module")
 def synthetic(decks, mim_capacitance, tmp_path_factory):
     folder = tmp_path_factory.mktemp("synthetic")
-    row = sizing.read_table(SYNTHETIC_TABLE)["tt"]
+    row = read_table(SYNTHETIC_TABLE)["tt"]
     side = 2 * mim_capacitance + row["cout"]
     tau = 1 / (2 * math.pi * SHAPING_RATIO * row["gm_target"] / (math.pi * side))
     common = dict(gout=row["gout"], cout=row["cout"], gin=row["gin"], cin=row["cin"], cubic=CUBIC,
@@ -255,7 +255,7 @@ def test_real_dc_gain_against_gm_and_gout(real):
 
 
 def test_real_node_loss_against_sizing(real):
-    loss = sizing.read_table(TABLE)["tt"]["loss"]
+    loss = read_table(TABLE)["tt"]["loss"]
     assert single(real["ota_ac", "tt"], "node_loss_ratio") == pytest.approx(loss, rel=0.20)
 
 

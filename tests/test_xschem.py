@@ -8,10 +8,10 @@ import pytest
 
 from bench_runs import synthetic_netlist
 from conftest import ROOT, kit_environment
+from gmc_filter import ota
 
 BENCHES = ("ota_gm_vd_tb", "ota_integrator_tb", "ota_ac_tb")
 PORTS = ["in1p", "in1n", "in2p", "in2n", "outp", "outn", "itail", "vbp", "vcasn", "vcasp", "vcm", "vdd", "vss"]
-TUNE = os.path.join(ROOT, "benches", "ota_tune.ctl")
 
 # tt row of the sizing's corner table, so the runner can be tried without build/sizing
 TT_TABLE = """corner,gm_target,tuned_tail,vcasn,vcasp,gout,gin,cout,cin,loss,cm,follower_w,follower_l
@@ -101,8 +101,7 @@ def test_tune_marker_once(decks, name):
 
 @pytest.mark.parametrize("name", BENCHES)
 def test_scripts_name_existing_elements(decks, name):
-    with open(TUNE) as handle:
-        tune = handle.read()
+    tune = ota.tail_tuning()
     wanted_names, wanted_nodes = referred(control(decks[name]) + "\n" + tune)
     names, nodes = elements(decks[name])
     assert wanted_names - names == set()
@@ -118,7 +117,7 @@ def test_no_missing_symbol(decks, name):
 
 def test_symbol_pins_follow_subcircuit_ports(tmp_path):
     out = tmp_path / "ota.spice"
-    result = subprocess.run([sys.executable, "-m", "gmc_filter.sizing", "render", "--out", str(out)],
+    result = subprocess.run([sys.executable, "-m", "gmc_filter.ota", "render", "--out", str(out)],
                             cwd=ROOT, env=kit_environment(), capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stderr
     match = re.search(r"^\.subckt\s+ota\s+(.*)$", out.read_text(), re.MULTILINE | re.IGNORECASE)

@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)))))
 
 from benches import filter_bench  # noqa: E402
-from gmc_filter import sizing  # noqa: E402
+from sim.corners import corner_named  # noqa: E402
 
 DECK = os.path.join("build", "benches", "gmc_filter_thd_tb.spice")
 RUNS = os.path.join("build", "signoff", "gmc_filter.sim.thd", "spec", "thd")
@@ -30,7 +30,7 @@ def doubled(text):
 def thd(deck, corner, folder):
     run = os.path.join(RUNS, corner)
     header, cells = os.path.join(run, "header.spice"), os.path.join(run, "cells.spice")
-    vdd = sizing.corner_named(corner)["vdd"]
+    vdd = corner_named(corner)["vdd"]
     figures, _ = filter_bench.run(deck, header, cells, vdd, folder)
     return dict(filter_bench.distortion(figures, folder, deck))
 
