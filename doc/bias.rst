@@ -4,7 +4,7 @@ Bias cell
 The cell ``ota_bias`` makes every bias of the five OTAs from the block's two
 inputs, ``ibias`` (100 nA into an NMOS diode) and ``vtune``. Its netlist is
 rendered from ``gmc_filter/templates/ota_bias.spice.j2`` at the sizes in
-``bias_sizes()`` of ``gmc_filter/sizing.py``, into
+``bias_sizes()`` of ``gmc_filter/bias.py``, into
 ``build/spice/ota_bias.spice`` by ``make``. Its replicas take the sizes of
 the OTA devices they copy, so a change in the OTA's sizes carries over.
 
@@ -16,7 +16,7 @@ series. Every copy of it is the same composite device, so that the lower
 fingers of each copy sit at the reference's drain voltage. A single 2/5 um
 device as reference and copy ran 15 to 45 % high at the copies' drain
 voltages, two fingers 6 to 19 % and four 3 to 9 %. Those figures come from
-runs of ``python3 -m gmc_filter.sizing bias`` on the earlier sizes while the
+runs of ``python3 -m gmc_filter.bias check`` on the earlier sizes while the
 cell was sized, and the earlier sizes are not kept. Two copies
 feed the PMOS diode that makes ``vbp``, the gate of the followers' 200 nA
 sources, and the others bias the two servo amplifiers and their level
@@ -83,13 +83,14 @@ of the OTAs. This is not yet in the ports table of the filter.
 Figures at the corners
 ----------------------
 
-``python3 -m gmc_filter.sizing bias`` runs the cell with one OTA on
+``python3 -m gmc_filter.bias check`` runs the cell with one OTA on
 ``itail1`` and copies of the OTA's tail diode on the other outputs. At each
 corner it bisects ``vtune`` in 13 steps until the OTA's Gm, with the outputs
-held at vcm, meets the corner's target, then prints every mirrored current
+held at vcm, meets the corner's target. The bisection is the one that the
+OTA's tail search runs (``gmc_filter/templates/gm_tune.j2``). It then prints every mirrored current
 against its target, the stack margins, the output common mode with the
 outputs free, and the OTA's Gm against vtune. The figures below come from one
-run of ``python3 -m gmc_filter.sizing budget --workers 3``
+run of ``python3 -m gmc_filter.budgets supply --workers 3``
 (``build/sizing_budget.txt``).
 
 .. list-table::

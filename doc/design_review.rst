@@ -80,13 +80,13 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
        The tail is a single device unless the stack table allows a
        cascode. The sizing computes every branch's stack at every corner
        and fails below 50 mV above saturation.
-     - ``python3 -m gmc_filter.sizing check`` takes the OTA's operating
+     - ``python3 -m gmc_filter.ota check`` takes the OTA's operating
        point at the tuned tail current at every CI corner and fails below
        50 mV above vdss. In the sizing study of the OTA note (section
        Sizing) the chosen design keeps every watched device above 50 mV
        (51 mV at the least, the PMOS cascode at ss_hot), with the tail at
        69 mV or more (``margin_tail`` in the study's ss_hot log).
-       ``tests/test_sizing.py``
+       ``tests/test_ota.py``
        tests the rule at 49 and 51 mV. ``diff_pair`` is drawn and signed
        off near the pair of the fix. The response bench is not built yet.
    * - DR-5
@@ -135,7 +135,7 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
      - A mismatch budget in the sizing with the kit's Pelgrom
        coefficients, the ladder weights and the kit's attenuation, aiming
        at 30 mV for 3 sigma, with long followers.
-     - The budget is built (``python3 -m gmc_filter.sizing offset``).
+     - The budget is built (``python3 -m gmc_filter.budgets offset``).
        ``tests/test_offset_budget.py`` compares its sigma at tt with a
        30-sample Monte Carlo of the whole filter (46.5 against 43.1 mV,
        within 25 %), and that of one level shifter and one attenuator with
@@ -159,7 +159,7 @@ runs of single input paths. No whole OTA, CMFB or layout was simulated.
        its model and OSDI paths from ``$PDK_ROOT/$PDK``, so a plain
        ngspice run cannot open ``psp103.osdi``.
      - Every simulation outside signoff stops
-     - The Makefile, ``.ci/run`` and ``benches/ngspice.py`` set or check
+     - The Makefile, ``.ci/run`` and ``sim/ngspice.py`` set or check
        ``PDK=ihp-sg13g2`` and look for ``psp103.osdi`` before any
        simulation.
      - ``tests/test_ngspice.py``: a run and ``make kit`` with ``PDK=nokit``
@@ -253,7 +253,7 @@ gm-C filter: output stage, load and start-up.
      - The buffer is sized into the common-mode and offset budgets, and
        the Monte Carlo prints the output common mode.
      - ``benches/studies/second_review/buffer_cm_error.py``.
-       ``python3 -m gmc_filter.sizing budget`` prints the buffer's
+       ``python3 -m gmc_filter.budgets supply`` prints the buffer's
        common-mode error (+0.2 to +0.9 mV) and analytic offset sigma
        (2.13 to 2.22 mV) at six corners. ``tests/test_buffer.py`` compares
        the bench's common-mode error with an operating point of the buffer
@@ -307,7 +307,7 @@ gm-C filter: output stage, load and start-up.
      - The bias source is stated and the supply budget takes the buffer
        at its largest corner.
      - Every buffer current is a copy of the bias cell's ibias reference.
-       ``python3 -m gmc_filter.sizing budget`` takes each part at its
+       ``python3 -m gmc_filter.budgets supply`` takes each part at its
        largest corner (five OTAs 35.25 uA at ff_cold, the bias cell
        4.77 uA at ss_hot, the buffers 1.66 uA at ff_hot) and the total,
        39.71 uA at ff_cold. ``tests/test_bias_budget.py`` checks the
@@ -355,7 +355,7 @@ kept, so most figures of the failing cases below cannot be rerun.
        six corners and fails beyond 10 mV. The chosen design is -5.3 to
        +6.5 mV off (the OTA note, section Chosen design), and -5.4 to
        +6.3 mV with the bias cell and vtune tuning
-       (``python3 -m gmc_filter.sizing bias``). The bias cell mirrors the
+       (``python3 -m gmc_filter.bias check``). The bias cell mirrors the
        tuning device into every tail, and the ``bias`` bench prints each
        output against it at six corners. The buffer bench's common-mode
        error is +0.2 to +0.9 mV. ``startup_ms`` at six corners is not
@@ -427,7 +427,7 @@ design instead.
        at vcm, and the thd bench judges the swing. The sizing chooses
        between the telescopic stack biased for the operating point and a
        single NMOS cascode with a long composite PMOS load.
-     - The stack table of ``gmc_filter/sizing.py`` at six corners, with
+     - The stack table of ``gmc_filter/ota.py`` at six corners, with
        the outputs at vcm, chose the telescopic stack. The single cascode
        with a long load lost its common mode (-87 mV at ss_hot). The thd
        bench is not built yet.
@@ -446,7 +446,7 @@ design instead.
      - The sizing prints the loss and the model's attenuation at every
        corner. The chosen design has 9.8 % at ff_hot (30.6 dB in the
        model) and at most 5.7 % elsewhere, so the rule is open under
-       ``design:sizing``. ``tests/test_sizing.py`` compares the loss at tt
+       ``design:sizing``. ``tests/test_ota.py`` compares the loss at tt
        with an AC run of the rendered OTA. The ota_ac bench reads 9.78 %
        at ff_hot (``signoff run signoff/gmc_filter.toml``). The response
        bench is not built yet.
@@ -489,7 +489,7 @@ design instead.
        corners (within 0.6 %) and fails beyond 5 %. In the bias cell the
        tuning mirror is a low-voltage cascoded PMOS mirror, and its replica
        columns copy the tail at the tail's own drain voltage;
-       ``python3 -m gmc_filter.sizing bias`` prints every mirrored current
+       ``python3 -m gmc_filter.bias check`` prints every mirrored current
        against its target at six corners, and ``tests/test_bias.py``
        compares the bench's currents at tt with an operating point of the
        cell alone.
@@ -609,7 +609,7 @@ note. The other rows are not fixed and stand under ``design:sizing`` in
        vcasp gives 51.7 mV on the PMOS half, and the cell gives 45.0 mV.
      - Breaks the 50 mV stack rule at ff_hot
      - An amplifier of about 60 dB with balanced drains. Not done yet.
-     - ``python3 -m gmc_filter.sizing bias`` prints the least margin
+     - ``python3 -m gmc_filter.bias check`` prints the least margin
        (44 mV at ss_hot, 45 mV at ff_hot).
    * - BC-2
      - The vcasn divider puts its target 17 mV above the midpoint where
@@ -636,7 +636,7 @@ note. The other rows are not fixed and stand under ``design:sizing`` in
      - The premise depends on the Gm target
      - The OTA note names its targets in its corner table. Our own runs
        reproduce the table at those targets.
-     - ``python3 -m gmc_filter.sizing check``.
+     - ``python3 -m gmc_filter.ota check``.
    * - BC-5
      - The dividers take DC current from vcm: up to 13 nA at the CI
        corners and 114 nA at ff, 125 C and 1.32 V (outside the CI corners).
@@ -660,7 +660,7 @@ note. The other rows are not fixed and stand under ``design:sizing`` in
      - The reference and its copies are now six fingers in series. The
        copies run -2.0 to +5.5 % from target, and the cell draws 2.82 to
        4.77 uA.
-     - ``python3 -m gmc_filter.sizing budget``.
+     - ``python3 -m gmc_filter.budgets supply``.
 
 Area probe and review of the layout plan
 ----------------------------------------

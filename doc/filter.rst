@@ -317,7 +317,7 @@ The 30 mismatch samples at tt (signoff's fixed seeds 1 to 30) gave:
 
 The offset is the miss. Its sigma over the 30 samples is 43.1 mV, so the
 mean plus 3 sigma reads 135 mV against 40 mV. The offset budget in
-``gmc_filter/sizing.py`` (``python3 -m gmc_filter.sizing offset``) gives a
+``gmc_filter/budgets.py`` (``python3 -m gmc_filter.budgets offset``) gives a
 sigma of 46.5 mV at tt by analysis, within 8 % of the samples. By group it is
 34.5 mV from the attenuators, 21.9 mV from the pairs, 21.3 mV from the
 followers and 6 mV from the loads, CMFB and buffer together. Most of the
@@ -460,7 +460,7 @@ every corner. The even harmonics read -152 to -162 dB, which is the
 numerical floor of a symmetric netlist. As the plan expects, the distortion
 sits at the cold corners, where the tuned tails are smallest and the pairs
 run at the highest gm/ID. The sizing's fit of one OTA's DC transfer
-(``HD3 %`` in the tables of ``gmc_filter/sizing.py``) gives 0.12 to 0.68 %
+(``HD3 %`` in the tables of ``gmc_filter/ota.py``) gives 0.12 to 0.68 %
 over the same corners, 0.8 to 1.2 times the filter's THD.
 
 A corner costs about 26 s of CPU (155 s for the six corners, 84 s of wall
@@ -532,6 +532,6 @@ sf_cold), so signoff's faults check catches it. The last column is the
 sizing's HD3 of one OTA for the ``attenuator_m2_half`` candidate, which is
 the chosen design with the same change. It comes from ``size_all`` on that
 candidate and on the chosen design at the six corners, the two tables that
-``python3 -m gmc_filter.sizing study`` prints for them (the rest of the
+``python3 -m gmc_filter.ota study`` prints for them (the rest of the
 study was not run for this note). The prediction is 1.0 to 1.2 times the
 bench's THD and finds the same four failing corners.

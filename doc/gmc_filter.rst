@@ -294,7 +294,7 @@ mirror of both sides. No Monte Carlo run of the buffer has been made yet.
      - 2.15
 
 The input conductance at ff_hot, 0.013 nS, is 0.010 % of the OTA's Gm there, and
-the input capacitance adds 1.2 to 1.5 % to v3 (``python3 -m gmc_filter.sizing budget``). The later models can take the
+the input capacitance adds 1.2 to 1.5 % to v3 (``python3 -m gmc_filter.budgets supply``). The later models can take the
 buffer's gain as 0 dB within 0.01 dB.
 
 Testbench

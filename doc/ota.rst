@@ -4,7 +4,7 @@ OTA
 The filter's five OTAs are one cell, ``ota``, a fully differential
 differential-difference OTA after the reference thesis, Sections II.2 to
 II.5. Its netlist is rendered from ``gmc_filter/templates/ota.spice.j2`` at
-the sizes that ``gmc_filter/sizing.py`` chooses, into
+the sizes that ``gmc_filter/ota.py`` chooses, into
 ``build/spice/ota.spice`` by ``make``. The cell is not laid out yet, so its
 benches will run on this netlist.
 
@@ -58,7 +58,7 @@ to work with.
 Sizing
 ------
 
-``python3 -m gmc_filter.sizing study`` (``make sizing``) runs every
+``python3 -m gmc_filter.ota study`` (``make sizing``) runs every
 candidate at the six CI corners. At each corner one ngspice deck tunes the
 tail current by bisection (18 steps) until Gm meets a target, moves vcasn
 and vcasp so that each half of the stack shares its room evenly, tunes
@@ -71,7 +71,7 @@ cells at the corner's MIM value, plus the OTA's own output and input
 capacitance and conductance on every node side. It is found twice, on the
 MIM alone and then with the first run's loads.
 
-The rules, checked by ``python3 -m gmc_filter.sizing check`` on the chosen
+The rules, checked by ``python3 -m gmc_filter.ota check`` on the chosen
 design at every corner:
 
 - every tail, pair, cascode and load device at least 50 mV above its
@@ -89,7 +89,7 @@ estimate. The attenuation that the model predicts from the measured loads
 is given beside it.
 
 The figures below come from one run of ``PDK=ihp-sg13g2 python3 -m
-gmc_filter.sizing study --workers 4``. Least room is the smallest margin
+gmc_filter.ota study --workers 4``. Least room is the smallest margin
 above vdss of any watched device, worst loss and common mode are over the
 six corners, and the supply is five OTAs without the bias and buffers.
 
@@ -402,10 +402,11 @@ The OTA's own benches are xschem testbench schematics
 ``ota_ac_tb.sch``) around the symbol ``xschem/ota.sym``, netlisted by
 ``make benches`` into ``build/benches``. The control script of each sits in
 a code block of its schematic. ``benches/ota_bench.py`` runs a deck at one
-corner: it puts the shared tuning script ``benches/ota_tune.ctl`` in place
-of the deck's ``* tune`` line and takes the corner's Gm target and bench
+corner: it puts the sizing's tail search
+(``gmc_filter/templates/ota_tune.ctl.j2``, which the sizing deck runs too) in
+place of the deck's ``* tune`` line and takes the corner's Gm target and bench
 biases from ``build/sizing/ota_corners.csv``, which ``make`` writes with
-``python3 -m gmc_filter.sizing table``. The tuning bisects the tail current
+``python3 -m gmc_filter.ota table``. The tuning bisects the tail current
 in 18 steps until Gm, with the outputs held at vcm, meets the target. Until
 the bias cell exists the tail current, the follower bias and the cascode
 gates come from ideal sources.

@@ -104,7 +104,7 @@ The figures below are of the 21 um instance. The ratios come from the
 extracted array (``build/signoff/primitives/spec/values.csv``), and the unit
 capacitance is printed by
 ``tests/test_cap_array.py::test_extracted_unit_capacitance``. The sizing
-takes the array's area from the drawn cell (``sizing.area_um2``).
+takes the array's area from the drawn cell (``ota.area_um2``).
 
 .. list-table::
    :header-rows: 1

@@ -59,11 +59,17 @@ name of the missing file when `psp103.osdi` is not found.
 | Folder | Contents |
 |---|---|
 | `sg13g2_primitives/` | the layout library, one cell generator per file |
-| `gmc_filter/` | filter synthesis, sizing, netlists and layout |
+| `sim/` | the ngspice runner, the corners and limits of `signoff/gmc_filter.limits.toml`, and the reader of corner tables |
+| `gmc_filter/` | filter synthesis, gm/ID tables, one sizing module a cell (`ota.py`, `bias.py`, `buffer.py`), the supply and offset budgets (`budgets.py`), netlists and layout, with every netlist and deck as a template in `templates/` |
 | `xschem/` | symbols, the filter schematic and testbench schematics |
-| `benches/` | ngspice decks and their runner |
+| `benches/` | bench runners, their shared control scripts and `fft.py` |
 | `checks/` | the project's own layout and response checks |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `views/` | LEF and Verilog-A views |
 | `doc/` | design notes and `design_review.rst` |
 | `tests/` | unit tests, `cases/` (inputs we write), `fixtures/` (files from elsewhere), `faults/` (planted faults) |
+
+Imports run one way. `benches/` and `checks/` use `gmc_filter/`, which uses
+`sim/` and `sg13g2_primitives/`, and no two modules import each other.
+`tests/test_imports.py` reads every module and fails on an import against
+that order.
