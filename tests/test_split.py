@@ -109,6 +109,12 @@ def test_decks_render_as_before(corner, tmp_path, monkeypatch):
         compare(f"decks/filter_offset_{corner}_{run}.cir", text)
 
 
+def test_reference_diode_as_in_the_buffer_deck():
+    # the bias cell's reference diode is also given on its own, for decks outside the sizing
+    deck = (CASES / "decks" / "buffer_tt.cir").read_text()
+    assert "\n" + buffer.reference_diode() + "\n\n" in deck
+
+
 @pytest.mark.parametrize("part", list(budgets.MISMATCH_PARTS))
 def test_mismatch_deck_renders_as_before(part):
     compare(f"decks/{part}_mismatch_tt.cir", budgets.mismatch_deck(ota.CHOSEN, corner_named("tt"), part, HELD))
