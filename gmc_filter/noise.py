@@ -13,7 +13,7 @@ from dataclasses import replace
 
 import numpy as np
 
-from gmc_filter import buffer, ota, synthesis
+from gmc_filter import buffer, decks, ota, synthesis
 from sim import ngspice
 from sim.corners import LIBRARIES, LIMITS, MIM_SCALE, CornerError, corner_named, corners, read_limits, read_table
 
@@ -58,65 +58,6 @@ class NoiseError(Exception):
 
 # operating points
 
-OTA_DECK = """OTA noise point at {name}
-.lib cornerMOSlv.lib {library}
-.temp {temp}
-.option tnom=27 gmin=1e-15
-.include ota.spice
-
-{biases}
-
-vi1p in1p vcm dc 0
-ei1n in1n vcm in1p vcm -1
-vi2p in2p vcm dc 0
-vi2n in2n vcm dc 0
-vop outp vcm dc 0
-von outn vcm dc 0
-xo in1p in1n in2p in2n outp outn itail vbp vcasn vcasp vcm vdd vss ota
-
-.control
-* gains of the in1p channel and Gm, 1 mV each way
-dc vi1p -0.001 0.001 0.002
-let gain_attenuator = (v(xo.a_in1p)[1] - v(xo.a_in1p)[0]) / 0.002
-let gain_channel = (v(xo.l_in1p)[1] - v(xo.l_in1p)[0]) / 0.002
-let gm = (i(vop)[1] - i(vop)[0]) / 0.004
-print gain_attenuator gain_channel gm
-
-* devices at vcm, outputs held
-op
-{device_lines}
-.endc
-.end
-"""
-
-BUFFER_DECK = """Output buffer noise point at {name}
-.lib cornerMOSlv.lib {library}
-.lib cornerCAP.lib cap_{cap}
-.temp {temp}
-.option tnom=27 gmin=1e-15
-.include out_buffer.spice
-
-vdd vdd 0 {vdd}
-vss vss 0 0
-vcm vcm 0 {vcm}
-
-* 100 nA into the reference diode, as the bias cell gives it
-vbias vbias 0 {vdd}
-ibias vbias vbn {bias}
-{reference}
-
-xbuf vcm vcm outp outn vbn vcm vdd vss out_buffer
-cloadp outp vss {load}
-cloadn outn vss {load}
-
-.control
-op
-{device_lines}
-.endc
-.end
-"""
-
-
 def device_lines(prefix, devices, sizes):
     lines = []
     for role, name, group, kind in devices:
@@ -130,7 +71,7 @@ def device_lines(prefix, devices, sizes):
 def ota_deck(chosen, corner, row):
     if not chosen.telescopic:
         raise NoiseError(f"{chosen.name}: the noise deck drives vcasp, which only the telescopic stack has")
-    return OTA_DECK.format(
+    return decks.render("ota_noise.cir.j2",
         name=corner["name"], library=LIBRARIES[corner["process"]], temp=corner["temp"],
         biases=ota.tuned_biases(chosen, corner, row["tuned_tail"], row["vcasn"], f"vcasp vcasp 0 {row['vcasp']}"),
         device_lines=device_lines("xo", NOISE_DEVICES, chosen.sizes))
@@ -140,7 +81,7 @@ def buffer_deck(chosen, corner):
     if chosen.topology != "miller":
         raise NoiseError(f"{chosen.name}: the noise estimate knows the two-stage buffer only, not {chosen.topology}")
     cap = corner.get("cap") or "typ"
-    return BUFFER_DECK.format(
+    return decks.render("buffer_noise.cir.j2",
         name=corner["name"], library=LIBRARIES[corner["process"]], cap=cap, temp=corner["temp"],
         vdd=float(corner["vdd"]), vcm=ota.VCM, bias=buffer.BIAS_A, reference=buffer.reference_diode(),
         load=buffer.LOAD_F * MIM_SCALE[corner.get("cap")],
