@@ -70,11 +70,13 @@ def rows(chosen=None):
 
 def bias_reference_row(chosen=None):
     sizes = bias.bias_sizes(chosen)
+    # the sink's chains follow the followers' current, half of them on each side of the reference
+    sink = sizes["follower_sink"]["count"]
     return {
         "name": "bias_reference_row", "kind": "nmos",
         "groups": [group("mref", sizes["reference"], "ibias", "ibias", "vss"),
                    group("mbs", sizes["follower_sink"], "vbp", "ibias", "vss")],
-        "sections": [{"groups": ["mref", "mbs"], "order": "BAB"}],
+        "sections": [{"groups": ["mref", "mbs"], "order": "B" * (sink // 2) + "A" + "B" * (sink - sink // 2)}],
     }
 
 

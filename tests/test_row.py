@@ -11,7 +11,7 @@ import klayout.db as db
 import pytest
 
 from conftest import ROOT, build_layouts, kit_environment
-from gmc_filter import primitive_params
+from gmc_filter import bias, primitive_params
 from sg13g2_primitives import kit, place, row
 
 FILTER_ROWS = ("ota_load_row", "ota_tail_row", "ota_cascode_row", "bias_reference_row")
@@ -538,3 +538,19 @@ def test_schematic_has_one_line_a_finger(filter_rows, plans, name, ports):
     planned = Counter((finger["group"]["name"], finger["g"], frozenset((finger["left"], finger["right"])))
                       for finger in signal_fingers(runs))
     assert planned == found
+
+
+@pytest.mark.parametrize("current, order", [(200e-9, "BAB"), (400e-9, "BBABB")])
+def test_bias_reference_row_follows_the_follower_current(monkeypatch, current, order):
+    monkeypatch.setattr(bias, "FOLLOWER_CURRENT_A", current)
+    params = primitive_params.bias_reference_row()
+    assert params["sections"][0]["order"] == order
+    row.check(params)
+
+
+def test_odd_sink_chains_have_no_common_centroid(monkeypatch):
+    monkeypatch.setattr(bias, "FOLLOWER_CURRENT_A", 300e-9)
+    params = primitive_params.bias_reference_row()
+    assert params["sections"][0]["order"] == "BABB"
+    with pytest.raises(place.PlaceError, match="centroids do not coincide"):
+        row.check(params)
