@@ -9,15 +9,18 @@ of the gm-C anti-aliasing filter and its SG13G2 primitives.
 Whole run
 ---------
 
-``.ci/run`` ran in a clone of commit 6a81729 with an empty HOME, pinned to
+``.ci/run`` ran in a clone of commit ac6c50d with an empty HOME, pinned to
 two cores with ``taskset -c 0,1`` and timed with ``/usr/bin/time``, on a
-machine where ``nproc`` gives 8. It ended with exit status 0 in 789.5 s of
-wall time (13.2 minutes) and 1491 s of CPU (24.9 minutes), user plus system
+machine where ``nproc`` gives 8. It ended with exit status 0 in 803.2 s of
+wall time (13.4 minutes) and 1529 s of CPU (25.5 minutes), user plus system
 time. Other simulations ran on other cores of the machine at the same time.
-pytest gave 663 passed and 4 xfailed, ``signoff run
+pytest gave 759 passed and 4 xfailed in 116 s, ``signoff run
 signoff/primitives.toml`` ended in SIGNOFF PASS and ``signoff run
 signoff/gmc_filter.toml`` in SIGNOFF OPEN, with only the rows of
-``signoff/pending`` open. The same run on commit 3c605ce took 24.2 minutes.
+``signoff/pending`` open. Its spec check took 495 s and its faults check
+78 s. The same run took 13.2 minutes on commit 6a81729, before the noise
+bench, and 24.2 minutes on commit 3c605ce, before the unit tests and the
+buffer bench were cut.
 
 Every figure here was taken on the schematic. Extracted netlists run slower,
 so the whole run is timed again on the extracted block when the filter is
@@ -27,7 +30,9 @@ Parts
 -----
 
 Each part was timed on its own, pinned to two cores, on commit 6a81729
-unless the table names another. signoff keeps as many
+unless the table names another. The unit tests take 116 s in the whole run
+on commit ac6c50d, with the tests of the noise bench, the estimate and the
+split that joined them. signoff keeps as many
 simulations going as the process may use cores, so under ``taskset`` it runs
 two at once. Every ``signoff sim`` is on ``signoff/gmc_filter.toml`` with
 ``--schematic``.
@@ -92,9 +97,9 @@ two at once. Every ``signoff sim`` is on ``signoff/gmc_filter.toml`` with
      - ``signoff sim ... thd`` on commit 900f897
    * - noise at 6 corners
      - 1
-     - not built
-     - not built
-     -
+     - 0.57
+     - 1.10
+     - ``signoff sim ... noise`` on commit 5fda089
    * - startup and switched_load at 6 corners
      - 5
      - not built
@@ -137,8 +142,8 @@ estimate of 10 ms a step.
 Total
 -----
 
-The parts built today take 13.2 minutes of the 50. If the parts not built
-yet take their budgets (extraction checks 5, noise 1, startup and
-switched_load 5, the four remaining faults 13.7, KLayout extraction 2), the
-whole comes to about 40 minutes on the schematic, before the slowdown of
-extracted netlists.
+The parts built today take 13.4 minutes of the 50. If the parts not built
+yet take their budgets (extraction checks 5, startup and switched_load 5,
+the four remaining faults 13.7, KLayout extraction 2), the whole comes to
+about 39 minutes on the schematic, before the slowdown of extracted
+netlists.

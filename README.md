@@ -44,7 +44,7 @@ tools and the kit, and calls `make test`. It ends by printing
 | xschem | testbench schematics, netlisted in batch mode |
 | Magic and Netgen | extraction and LVS, run by `signoff` |
 | `signoff` | the project's sign-off |
-| Python 3.11 with klayout, numpy, scipy, jinja2, pytest | generators, sizing, checks and tests |
+| Python 3.11 with klayout, numpy, scipy, jinja2, pytest, pytest-xdist | generators, sizing, checks and tests |
 
 `signoff run signoff/NAME.toml` judges what `make` built. Only a last line
 of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
