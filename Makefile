@@ -85,7 +85,8 @@ build/spice/%.spice: $(LIBRARY)
 # Testbench decks, netlisted from their schematics by xschem without a display
 BENCHES := build/benches/ota_gm_vd_tb.spice build/benches/ota_integrator_tb.spice build/benches/ota_ac_tb.spice build/benches/buffer_tb.spice build/benches/bias_tb.spice \
   build/benches/gmc_filter_response_tb.spice build/benches/gmc_filter_tuning_sweep_tb.spice build/benches/gmc_filter_thd_tb.spice \
-  build/benches/gmc_filter_noise_tb.spice
+  build/benches/gmc_filter_noise_tb.spice build/benches/gmc_filter_startup_tb.spice \
+  build/benches/gmc_filter_switched_load_tb.spice
 
 .PHONY: benches
 benches: $(BENCHES)
@@ -102,7 +103,8 @@ build/benches/%.spice: xschem/%.sch xschem/ota.sym xschem/xschemrc
 build/benches/buffer_tb.spice: xschem/out_buffer.sym
 build/benches/bias_tb.spice: xschem/ota_bias.sym
 build/benches/gmc_filter_response_tb.spice build/benches/gmc_filter_tuning_sweep_tb.spice build/benches/gmc_filter_thd_tb.spice \
-  build/benches/gmc_filter_noise_tb.spice: xschem/gmc_filter.sym
+  build/benches/gmc_filter_noise_tb.spice build/benches/gmc_filter_startup_tb.spice \
+  build/benches/gmc_filter_switched_load_tb.spice: xschem/gmc_filter.sym
 
 # The filter's schematic is netlisted as its own .subckt, then joined with the cells it instantiates
 # and the capacitor array at the sizing's unit cell.

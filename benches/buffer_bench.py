@@ -18,7 +18,12 @@ from sim import ngspice  # noqa: E402
 from sim.corners import MIM_SCALE, CornerError, corner_named  # noqa: E402
 
 WAVEFORMS = "buffer_tran.txt"
-VECTORS = 3
+VECTORS = 4
+
+# The runner adds the connect switch's control to the deck's record, because the held samples are
+# placed by its edges.
+RECORD_LINE = "wrdata buffer_tran.txt input_d fixed_d held_d"
+CONTROL = "v(con)"
 DECK_FIGURES = ("cm_error_mv", "gain_10k_db", "cin_ff", "gin_ns", "supply_ua")
 
 # Half a period of the 10 kHz input from the start. The buffer's start-up is over well before
@@ -37,27 +42,35 @@ def held_figures(path):
     """Held-sample error against the input and against the fixed-load copy, and the settling time constant."""
     if not os.path.isfile(path):
         raise BenchError(f"the deck wrote no waveforms {path}")
-    time, (source, fixed, held) = held_samples.read_wrdata(path, VECTORS)
+    time, (source, fixed, held, control) = held_samples.read_wrdata(path, VECTORS)
     window = (time >= START_S) & (time <= STOP_S)
     if not window.any():
         raise BenchError(f"{path} holds no point between {START_S:g} and {STOP_S:g} s")
     peak = float(abs(source[window]).max())
-    following = held_samples.held_error(time, fixed, source, START_S, STOP_S, peak)
+    following = held_samples.held_error(time, fixed, source, control, START_S, STOP_S, peak)
     if following["error_pct"] > FOLLOW_LIMIT_PCT:
         raise BenchError(f"the fixed-load copy does not follow the input: {following['error_pct']:.4g} % of its peak "
                          f"at {following['worst_time_s']:.6g} s, at most {FOLLOW_LIMIT_PCT:g} %")
-    against_input = held_samples.held_error(time, held, source, START_S, STOP_S, peak)
-    against_fixed = held_samples.held_error(time, held, fixed, START_S, STOP_S, peak)
+    against_input = held_samples.held_error(time, held, source, control, START_S, STOP_S, peak)
+    against_fixed = held_samples.held_error(time, held, fixed, control, START_S, STOP_S, peak)
     tau = held_samples.settling_tau(time, held, fixed, CREST_S - held_samples.HOLD, CREST_S)
     return [("held_error_pct", against_input["error_pct"]), ("settling_error_pct", against_fixed["error_pct"]),
             ("settling_tau_ns", tau * 1e9)]
+
+
+def with_control(text, deck="the deck"):
+    """The deck with the connect switch's control added to its record."""
+    lines = text.splitlines()
+    if lines.count(RECORD_LINE) != 1:
+        raise BenchError(f"{deck} has {lines.count(RECORD_LINE)} lines {RECORD_LINE!r}, not one")
+    return "\n".join(f"{line} {CONTROL}" if line == RECORD_LINE else line for line in lines) + "\n"
 
 
 def run(deck, corner, header, netlist, vdd, folder):
     load = buffer.LOAD_F * MIM_SCALE[corner_named(corner).get("cap")]
     for path, what in ((header, "header"), (netlist, "netlist")):
         read(path, what)
-    text = assemble(read(deck, "deck"), os.path.abspath(header), os.path.abspath(netlist),
+    text = assemble(with_control(read(deck, "deck"), deck), os.path.abspath(header), os.path.abspath(netlist),
                     [f".param vdd={vdd}", f".param cload={load:.6g}"])
     os.makedirs(folder, exist_ok=True)
     waveforms = os.path.join(folder, WAVEFORMS)

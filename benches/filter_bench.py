@@ -14,7 +14,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from benches import fft, noise_groups  # noqa: E402
+from benches import fft, held_samples, noise_groups, startup  # noqa: E402
 from benches.runner import BenchError, assemble, options, read  # noqa: E402
 from gmc_filter import ota  # noqa: E402
 from sim import ngspice  # noqa: E402
@@ -34,13 +34,21 @@ FIGURES = {
     "gmc_filter_tuning_sweep_tb": ("tune_low_khz", "tune_high_khz"),
     "gmc_filter_thd_tb": ("vtune_v", "thd_f0_hz", "record_periods"),
     "gmc_filter_noise_tb": ("vtune_v", "noise_uvrms", "sampled_noise_uvrms"),
+    "gmc_filter_startup_tb": ("vtune_v", "startup_expected_mv"),
+    "gmc_filter_switched_load_tb": ("vtune_v", "input_hz", "input_peak_mv", "record_periods"),
 }
 # Benches whose last op is the tuned point, where the rows are read. Between the checked start and that op,
 # the bisection and the sweep visit vtune far from the tuned point, where the common mode may drift.
-TUNED = ("gmc_filter_response_tb", "gmc_filter_thd_tb", "gmc_filter_noise_tb")
+TUNED = ("gmc_filter_response_tb", "gmc_filter_thd_tb", "gmc_filter_noise_tb", "gmc_filter_startup_tb",
+         "gmc_filter_switched_load_tb")
 # files that the thd and noise decks write in their run folder
 RECORD = "thd_record.txt"
 BY_DEVICE = "noise_by_device.txt"
+STARTUP = "startup.txt"
+SWITCHED = "switched_load.txt"
+# A dead filter leaves both copies near vcm, which reads as no sampled error, so the fixed copy's peak must
+# reach this share of the input's. The ladder's passband gain is one half.
+FOLLOW_SHARE = 0.25
 
 
 def expand(text, depth=0):
@@ -133,7 +141,7 @@ def run(deck, header, netlist, vdd, folder):
     guess = ngspice.write_nodesets(os.path.join(start, "start.ic"), os.path.join(folder, "start.nodeset"))
 
     text = assemble(body, os.path.abspath(header), os.path.abspath(netlist), values + [f".include {guess}"])
-    for written in (RECORD, BY_DEVICE):
+    for written in (RECORD, BY_DEVICE, STARTUP, SWITCHED):
         stale = os.path.join(folder, "bench", written)
         if os.path.exists(stale):
             os.remove(stale)
@@ -154,6 +162,25 @@ def distortion(figures, folder, deck):
         raise BenchError(f"{deck} recorded {last['record_periods']:g} periods, the record holds "
                          f"{found['record_periods']}")
     return [(name, float(value)) for name, value in found.items() if name != "record_periods"]
+
+
+def sampled_error(figures, folder, deck):
+    """Largest error of the switched copy's held samples against the fixed copy, in % of the fixed copy's peak."""
+    last = dict(figures)
+    path = os.path.join(folder, "bench", SWITCHED)
+    time, (fixed, held, control) = held_samples.read_wrdata(path, 3)
+    peak = float(abs(fixed).max())
+    least = FOLLOW_SHARE * last["input_peak_mv"] / 1000
+    if peak < least:
+        raise BenchError(f"the fixed copy peaks at {peak * 1000:.4g} mV, below {least * 1000:.4g} mV, "
+                         f"so the filter does not follow its input")
+    found = held_samples.held_error(time, held, fixed, control, float(time[0]), float(time[-1]), peak)
+    expected = round(last["record_periods"] / last["input_hz"] / held_samples.PERIOD)
+    if found["samples"] != expected:
+        raise BenchError(f"{deck} recorded {found['samples']} held samples, {expected} expected "
+                         f"in {last['record_periods']:g} input periods")
+    return [("sampled_error_pct", found["error_pct"]), ("sampled_worst_us", found["worst_time_s"] * 1e6),
+            ("held_samples", found["samples"]), ("fixed_peak_mv", peak * 1000)]
 
 
 def report(figures, deck):
@@ -180,7 +207,13 @@ def main(argv=None):
             result.update(distortion(figures, args.folder, args.deck))
         if "noise_uvrms" in result:
             result.update(noise_groups.figures(os.path.join(args.folder, "bench", BY_DEVICE)))
-    except (BenchError, fft.RecordError, noise_groups.NoiseError, ngspice.SimulationError) as error:
+        if "startup_expected_mv" in result:
+            result.update(startup.figures(os.path.join(args.folder, "bench", STARTUP), result["startup_expected_mv"],
+                                          float(args.vdd)))
+        if "input_peak_mv" in result:
+            result.update(sampled_error(figures, args.folder, args.deck))
+    except (BenchError, fft.RecordError, noise_groups.NoiseError, startup.StartupError,
+            held_samples.HeldSampleError, ngspice.SimulationError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     result["nodeset_pairs"] = len(retried)

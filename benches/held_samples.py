@@ -1,4 +1,4 @@
-"""Held samples of the switched 0.5 pF load of the output buffer bench, read from ngspice wrdata files."""
+"""Held samples of a switched 0.5 pF load against a fixed one, read from ngspice wrdata files."""
 
 import math
 
@@ -7,10 +7,13 @@ import numpy as np
 PERIOD = 5e-6
 HOLD = 2.4e-6
 
-# Take each sample 10 ns before the window ends, so a bench switch pulse with edges of up to
-# 10 ns is still closed and the interpolation does not reach into the opening step. The
-# buffer's own 25 ns settling term is far below the sampled error limit either way.
-GUARD = 10e-9
+# Each sample is taken this long plus the control's own fall time before the connect switch's
+# control starts to fall, so a slow edge never reaches the sample and the interpolation stays
+# clear of the opening step. The buffer's 25 ns settling is far below the limit either way.
+MARGIN = 10e-9
+
+# share of the control's swing within which it counts as settled at its high or low level
+LEVEL = 0.01
 
 # Fit the settling from 30 % down to 1 % of the first error. Above 30 % the buffer can
 # still be slewing, and below 1 % the kicks of the switch and the slow drift of the
@@ -103,30 +106,71 @@ def inside(time, start, stop):
                               f"({time[0]:.6g} to {time[-1]:.6g} s)")
 
 
+# connect switch control
+
+def windows(time, control):
+    """(rise, fall start, fall end) of every connected window whose rise and fall both lie in the record.
+
+    The switch counts as connected where its control is above half its swing. A fall starts at the last
+    point near the window's own top and ends at the first point near the record's low level.
+    """
+    time, control = waveforms(time, control)
+    low, high = float(control.min()), float(control.max())
+    swing = high - low
+    if not swing > LEVEL * max(abs(high), abs(low), 1e-3):
+        raise HeldSampleError(f"no switch edge: the control stays between {low:.6g} and {high:.6g}")
+    above = control > low + swing / 2
+    rises = np.flatnonzero(above[1:] & ~above[:-1]) + 1
+    falls = np.flatnonzero(~above[1:] & above[:-1]) + 1
+    if len(rises) == 0 or len(falls) == 0:
+        raise HeldSampleError("no switch edge: the control never rises and falls through half its swing")
+
+    found = []
+    for fall in falls:
+        earlier = rises[rises < fall]
+        if len(earlier) == 0:
+            continue
+        rise = earlier[-1]
+        top = control[rise:fall].max()
+        start = rise + np.flatnonzero(control[rise:fall] >= top - LEVEL * swing)[-1]
+        settled = np.flatnonzero(control[fall:] <= low + LEVEL * swing)
+        if len(settled) == 0:
+            continue
+        found.append((float(time[rise]), float(time[start]), float(time[fall + settled[0]])))
+    return found
+
+
 # held samples
 
-def sample_times(start, stop, period=PERIOD, hold=HOLD, guard=GUARD):
-    """Sample instants, `guard` before the end of every connected window that lies wholly in [start, stop]."""
-    if not (period > 0 and 0 < hold <= period and 0 <= guard < hold):
-        raise HeldSampleError(f"timing needs 0 <= guard < hold <= period, got guard {guard!r}, "
-                              f"hold {hold!r}, period {period!r}")
+def sample_times(time, control, start, stop, margin=MARGIN):
+    """Sample instants of the connected windows that lie wholly in [start, stop].
+
+    Each is its fall time plus `margin` before the control starts to fall.
+    """
+    if not (math.isfinite(margin) and margin >= 0):
+        raise HeldSampleError(f"margin must be zero or more, got {margin!r}")
     if not (math.isfinite(start) and math.isfinite(stop)) or start >= stop:
         raise HeldSampleError(f"window {start!r} to {stop!r} s is empty or not finite")
+    slack = EDGE_TOLERANCE * (time[-1] - time[0])
+    instants = []
+    for rise, fall_start, fall_end in windows(time, control):
+        if rise < start - slack or fall_end > stop + slack:
+            continue
+        instant = fall_start - (fall_end - fall_start) - margin
+        if instant <= rise:
+            raise HeldSampleError(f"the window from {rise:.6g} s is too short for its fall of "
+                                  f"{fall_end - fall_start:.3g} s and the {margin:.3g} s margin")
+        instants.append(instant)
+    return np.array(instants)
 
-    # window k is connected from (k + 1) * period - hold to (k + 1) * period
-    first = math.ceil((start + hold) / period - EDGE_TOLERANCE)
-    last = math.floor(stop / period + EDGE_TOLERANCE)
-    ends = period * np.arange(first, last + 1, dtype=float)
-    return ends - guard
 
-
-def held_error(time, held, reference, start, stop, peak, period=PERIOD, hold=HOLD):
+def held_error(time, held, reference, control, start, stop, peak, margin=MARGIN):
     """Largest |held - reference| over the held samples in [start, stop], in % of `peak`."""
-    time, held, reference = waveforms(time, held, reference)
+    time, held, reference, control = waveforms(time, held, reference, control)
     if not (math.isfinite(peak) and peak > 0):
         raise HeldSampleError(f"peak must be positive, got {peak!r}")
     inside(time, start, stop)
-    instants = sample_times(start, stop, period, hold)
+    instants = sample_times(time, control, start, stop, margin)
     if len(instants) == 0:
         raise HeldSampleError(f"no connected window lies wholly in {start:.6g} to {stop:.6g} s")
 

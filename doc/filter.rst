@@ -535,3 +535,66 @@ candidate and on the chosen design at the six corners, the two tables that
 ``python3 -m gmc_filter.ota study`` prints for them (the rest of the
 study was not run for this note). The prediction is 1.0 to 1.2 times the
 bench's THD and finds the same four failing corners.
+
+Start-up
+--------
+
+``xschem/gmc_filter_startup_tb.sch`` is tuned from the checked operating
+point with vdd steady, as the response bench is. The same run then takes
+the expected final output, the tuned gain at 10 Hz times the 200 mV
+differential input plus the output at zero input, and runs a transient to
+12 ms in which vdd and the bench's ibias ramp from 0 in 10 us at that vtune,
+with the 200 mV input applied throughout. The transient runs with gear
+integration and a reltol of 1e-4, because with the default trapezoidal
+steps it stalled on the bias reference's node (ibias), which charges slowly
+through its long diode stack. ``benches/startup.py`` reads the waveforms
+and prints ``startup_ms``: from vdd at 90 % until the output common mode
+stays within 10 mV of vcm and the differential output within 5 mV of its
+expected value. An output that never settles reads the end of the record.
+The run fails when v1, vL or v3 ends more than 15 mV from vcm, and the
+message says whether the pair sits at a rail (a latched ladder) or inside
+the supply with a common-mode offset.
+
+``tests/test_startup.py`` runs the bench on two small circuits. The ideal
+ladder with its output woken through a 2 ms time constant settles where
+the hand calculation puts it, and the latching ladder of the response
+bench's tests, whose checked operating point is healthy but whose vL loop
+latches at vss when vdd starts from zero, fails as latched.
+
+These figures come from ``signoff sim signoff/gmc_filter.toml startup
+--schematic`` on the sources of commit STARTUP_COMMIT (138 s of wall time
+for the six corners on 2 cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Expected output (mV)
+     - startup_ms
+   * - tt
+     - 97.0
+     - 0.081
+   * - ss_hot
+     - 93.3
+     - 0.078
+   * - ff_cold
+     - 97.1
+     - 0.080
+   * - ss_cold
+     - 98.0
+     - 0.079
+   * - ff_hot
+     - 89.9
+     - 11.99 (never settles)
+   * - sf_cold
+     - 98.0
+     - 0.079
+
+The filter starts in about 80 us wherever it settles. At ff_hot the
+differential output settles 0.7 mV from its expected value, but with the
+200 mV input the output common mode ends 10.3 mV from vcm, just outside
+the row's 10 mV, and v1, vL and v3 end 9.5 to 9.8 mV off. The row is
+therefore missed at ff_hot on a static common-mode shift, not on the
+start-up time. The same shift at zero input is 6.2 mV on the ladder nodes
+(the response bench), so the 200 mV input adds about 3.5 mV. The study of
+the bench at vtune 0 and 1.2 V is not run yet.

@@ -52,13 +52,15 @@ PEAK = 0.2
 OMEGA = 2 * math.pi * 10e3
 PERIOD = 5e-6
 HOLD = 2.4e-6
-GUARD = 10e-9
+FALL = 1e-9
 
 # The connect switch closes when its control passes vt + vh, 0.6 ns into the 1 ns edge.
 CONNECT_DELAY = 0.6e-9
 
-# held samples of the runner, from 0 to 50 us
-SAMPLES = PERIOD * np.arange(1, 11) - GUARD
+# held samples of the runner, from 0 to 50 us: the control starts to fall 1 ns before each period ends,
+# and each sample is its fall time and the reader's margin before that
+ENDS = PERIOD * np.arange(1, 11)
+SAMPLES = ENDS - FALL - FALL - held_samples.MARGIN
 
 # what buffer_ideal.spice draws besides its output conductance
 OFFSET_MV = 1.0
@@ -83,7 +85,7 @@ def ideal_figures(conductance, corner):
     def steady(gain, time):
         return np.imag(gain * PEAK * np.exp(1j * OMEGA * time))
 
-    connects = SAMPLES + GUARD - HOLD + CONNECT_DELAY
+    connects = ENDS - HOLD + CONNECT_DELAY
     held = steady(held_gain, SAMPLES) - steady(held_gain, connects) * np.exp(-(SAMPLES - connects) / held_tau)
     fixed = steady(fixed_gain, SAMPLES) - steady(fixed_gain, 0.0) * np.exp(-SAMPLES / fixed_tau)
     source = PEAK * np.sin(OMEGA * SAMPLES)
@@ -138,7 +140,8 @@ def write_waveforms(path, follow, tau=25e-9, step=10e-9):
     fixed = follow * source
     since = (time - (PERIOD - HOLD)) % PERIOD
     held = np.where(since < HOLD, fixed * (1 - np.exp(-since / tau)), 0.0)
-    np.savetxt(path, np.column_stack([time, source, time, fixed, time, held]), fmt="%.10e")
+    control = np.where(since < HOLD, 1.0, 0.0)
+    np.savetxt(path, np.column_stack([time, source, time, fixed, time, held, time, control]), fmt="%.10e")
     return path
 
 
@@ -151,6 +154,23 @@ def test_fixed_copy_just_inside_the_follow_limit(tmp_path):
 def test_fixed_copy_just_past_the_follow_limit(tmp_path):
     with pytest.raises(buffer_bench.BenchError, match="does not follow the input: 50.5 %"):
         buffer_bench.held_figures(str(write_waveforms(tmp_path / "buffer_tran.txt", 0.495)))
+
+
+def test_held_figures_fail_without_the_control(tmp_path):
+    path = tmp_path / "buffer_tran.txt"
+    columns = np.loadtxt(write_waveforms(path, 1.0))
+    np.savetxt(path, columns[:, :6], fmt="%.10e")
+    with pytest.raises(held_samples.HeldSampleError, match="6 fields, expected 8"):
+        buffer_bench.held_figures(str(path))
+
+
+def test_control_is_added_to_the_record_once():
+    text = f"* deck\n{buffer_bench.RECORD_LINE}\n.end\n"
+    assert buffer_bench.with_control(text).splitlines()[1] == f"{buffer_bench.RECORD_LINE} v(con)"
+    with pytest.raises(buffer_bench.BenchError, match="2 lines"):
+        buffer_bench.with_control(text.replace(".end", buffer_bench.RECORD_LINE + "\n.end"))
+    with pytest.raises(buffer_bench.BenchError, match="0 lines"):
+        buffer_bench.with_control("* deck\n.end\n")
 
 
 def test_held_figures_fail_on_missing_file(tmp_path):
@@ -231,13 +251,13 @@ def crest_tau_ns(built, tmp_path_factory):
     """settling_tau_ns of the real buffer at tt, fitted as the runner fits it, from the crest deck."""
     folder = tmp_path_factory.mktemp("buffer_crest")
     deck = folder / "buffer_crest_tb.spice"
-    deck.write_text(buffer_bench.assemble(crest_deck(DECK.read_text()), str(header(folder, CORNERS["tt"])),
-                                          str(NETLIST), [f".param vdd={CORNERS['tt']['vdd']}",
-                                                         f".param cload={buffer.LOAD_F:g}"]))
+    text = crest_deck(buffer_bench.with_control(DECK.read_text()))
+    deck.write_text(buffer_bench.assemble(text, str(header(folder, CORNERS["tt"])), str(NETLIST),
+                                          [f".param vdd={CORNERS['tt']['vdd']}", f".param cload={buffer.LOAD_F:g}"]))
     with kit():
         ngspice.run(str(deck), str(folder / "run"))
-    time, (source, fixed, held) = held_samples.read_wrdata(str(folder / "run" / buffer_bench.WAVEFORMS),
-                                                           buffer_bench.VECTORS)
+    time, (source, fixed, held, _) = held_samples.read_wrdata(str(folder / "run" / buffer_bench.WAVEFORMS),
+                                                              buffer_bench.VECTORS)
     time = time + SKIPPED_S
     assert np.interp(buffer_bench.CREST_S, time, source) == pytest.approx(PEAK, rel=1e-3), "the record misses the crest"
     return held_samples.settling_tau(time, held, fixed, buffer_bench.CREST_S - held_samples.HOLD,
@@ -245,11 +265,11 @@ def crest_tau_ns(built, tmp_path_factory):
 
 
 def test_crest_deck_runs_one_period_of_the_bench(built):
-    lines = crest_deck(DECK.read_text()).splitlines()
+    lines = crest_deck(buffer_bench.with_control(DECK.read_text())).splitlines()
     assert "Vinp inp vcm 0 ac 0.5 sin(0 0.1 10k 0 0 72)" in lines
     assert "tran 5n 5e-06 0 5n" in lines
     assert [line for line in lines if line.startswith(("op", "ac ", "print"))] == []
-    assert lines[-3:] == ["wrdata buffer_tran.txt input_d fixed_d held_d", ".endc", ".end"]
+    assert lines[-3:] == ["wrdata buffer_tran.txt input_d fixed_d held_d v(con)", ".endc", ".end"]
 
 
 def test_crest_deck_fails_on_a_moved_input(built):
@@ -294,20 +314,25 @@ def small_deck(folder, control):
 FIVE = ["let cm_error_mv = 0", "let gain_10k_db = 0", "let cin_ff = 1", "let gin_ns = 0", "let supply_ua = 1",
         "print cm_error_mv gain_10k_db cin_ff gin_ns supply_ua"]
 
+# The runner adds the control to the deck's record line, so every small deck holds that line, where
+# ngspice skips it or not.
+SKIPPED_RECORD = ["if 0", buffer_bench.RECORD_LINE, "end"]
+
 
 def test_runner_fails_on_deck_without_figures(built, tmp_path):
-    result = bench(small_deck(tmp_path, ["op"]), tmp_path)
+    result = bench(small_deck(tmp_path, ["op", *SKIPPED_RECORD]), tmp_path)
     assert result.returncode != 0 and "printed cm_error_mv 0 times" in result.stderr
 
 
 def test_runner_fails_on_missing_waveforms(built, tmp_path):
-    result = bench(small_deck(tmp_path, ["op", *FIVE]), tmp_path)
+    result = bench(small_deck(tmp_path, ["op", *FIVE, *SKIPPED_RECORD]), tmp_path)
     assert result.returncode != 0 and "wrote no waveforms" in result.stderr
 
 
 def test_runner_fails_on_garbled_waveforms(built, tmp_path):
-    result = bench(small_deck(tmp_path, ["tran 1u 120u", "let a = v(x)", *FIVE, "wrdata buffer_tran.txt a a"]), tmp_path)
-    assert result.returncode != 0 and "fields, expected 6" in result.stderr
+    control = ["tran 1u 120u", "let a = v(x)", *FIVE, "wrdata buffer_tran.txt a a", *SKIPPED_RECORD]
+    result = bench(small_deck(tmp_path, control), tmp_path)
+    assert result.returncode != 0 and "4 fields, expected 8" in result.stderr
 
 
 def test_runner_fails_on_unknown_corner(built, tmp_path):
