@@ -209,10 +209,12 @@ start-up.
        equations.
      - The row misses the fault it was added for
      - A 200 mV differential DC input through the ramp, with the final
-       value taken from the response bench and not from an operating
-       point. Not built yet.
+       value taken from the tuned AC gain of the same run and not from an
+       operating point.
      - ``benches/studies/second_review/latch_toy_*.cir`` show the hang in
-       a behavioural ladder. The start-up bench is not built yet.
+       a behavioural ladder. The start-up bench runs at six corners in
+       ``signoff/gmc_filter.toml``, and ``tests/test_startup.py`` runs it
+       on the latching behavioural ladder, which fails as latched.
 
 Review of the output buffer and start-up changes
 ------------------------------------------------
@@ -267,8 +269,10 @@ gm-C filter: output stage, load and start-up.
      - A static 0.5 pF on the AC, noise and thd benches, and one
        switched-load transient bench that prints the error of the held
        samples.
-     - ``benches/studies/second_review/switched_load_thd.py``. The
-       benches are not built yet.
+     - ``benches/studies/second_review/switched_load_thd.py``. The thd
+       bench uses the fixed load, and the switched_load bench runs at six
+       corners in ``signoff/gmc_filter.toml`` (the filter note, Switched
+       load).
    * - BR-4
      - A final value taken from an operating point can be the hung state.
        In a latching behavioural ladder the default operating point gives
@@ -278,7 +282,9 @@ gm-C filter: output stage, load and start-up.
        low-frequency gain. The internal common modes are printed and
        checked at the end of the transient.
      - ``benches/studies/second_review/latch_toy_op.cir`` and
-       ``latch_toy_nodeset.cir``. The start-up bench is not built yet.
+       ``latch_toy_nodeset.cir``. The start-up bench prints the end common
+       modes and fails a pair more than 15 mV off vcm
+       (``tests/test_startup.py``).
    * - BR-5
      - A DC input sees only hangs that break the DC path. A vL common mode
        stuck off vcm but not at a rail scales X3 and X4 alike, so the DC
@@ -286,14 +292,16 @@ gm-C filter: output stage, load and start-up.
      - Medium to low
      - After settling, the input steps by 200 mV and the step response is
        compared with the prediction from the tuned AC response.
-     - Not built yet.
+     - Replaced by R2-3: no step test is built.
    * - BR-6
      - The buffer's wideband noise on 0.5 pF is close to kT/C and is folded
        into the band by the band-pass, which the 1 Hz to 30 kHz noise row
        does not see.
      - Low
      - The sampled noise of the buffer is printed as a figure of its own.
-     - Not built yet.
+     - The noise bench prints ``sampled_noise_uvrms``, the output noise
+       from 1 Hz to 100 MHz, at six corners (1120 to 1569 uVrms; the
+       noise note).
    * - BR-7
      - The reconstruction use has no stated load.
      - Low
@@ -380,8 +388,10 @@ kept, so most figures of the failing cases below cannot be rerun.
      - The internal common-mode window is tightened to 15 mV, which moves
        the edge by at most 0.45 %, and the step test is dropped. The
        locked ``startup_ms`` text says 15 mV.
-     - Not built yet (the start-up bench at six corners, and a planted
-       case of the bench with vL forced 20 mV off that must fail).
+     - The start-up bench at six corners. ``tests/test_startup.py`` fails
+       a record whose node pair ends 20 mV off vcm and passes one at
+       14.9 mV; a planted case of the whole bench with vL forced 20 mV off
+       is not built.
    * - R2-4
      - A final value predicted from the tuned AC gain is circular when the
        default operating point is the hung state. The gain is then about

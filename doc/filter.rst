@@ -562,7 +562,7 @@ bench's tests, whose checked operating point is healthy but whose vL loop
 latches at vss when vdd starts from zero, fails as latched.
 
 These figures come from ``signoff sim signoff/gmc_filter.toml startup
---schematic`` on the sources of commit STARTUP_COMMIT (138 s of wall time
+--schematic`` on the sources of commit c5e81c0 (138 s of wall time
 for the six corners on 2 cores).
 
 .. list-table::
@@ -596,5 +596,92 @@ differential output settles 0.7 mV from its expected value, but with the
 the row's 10 mV, and v1, vL and v3 end 9.5 to 9.8 mV off. The row is
 therefore missed at ff_hot on a static common-mode shift, not on the
 start-up time. The same shift at zero input is 6.2 mV on the ladder nodes
-(the response bench), so the 200 mV input adds about 3.5 mV. The study of
-the bench at vtune 0 and 1.2 V is not run yet.
+(the response bench), so the 200 mV input adds about 3.5 mV.
+
+The filter is only ever tuned to 0.30 to 0.52 V, but the tuning sweep
+showed the node pairs leaving vcm near the ends of the range, so the bench
+was also run with vtune held at 0 and at 1.2 V at tt
+(``python3 benches/studies/startup_range.py tt`` on commit c5e81c0, after
+the bench's own run at tt, 41 s of CPU). These figures are not rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vtune (V)
+     - startup_ms
+     - Expected output (mV)
+     - End output (mV)
+     - End common modes of v1, vL, v3 (mV)
+   * - 0
+     - 4.67
+     - 66.1
+     - 61.3
+     - +4.9, -3.6, +3.5
+   * - 1.2
+     - fails
+     - 94.5
+     -
+     - +43.4, +43.5, +44.4
+
+At vtune 0 the tails carry a few nA, the edge is near 0.2 kHz, and the
+start-up takes 4.7 ms, with the output 4.7 mV from its expected value at
+the end, just inside the 5 mV window. At 1.2 V the filter starts, but the
+three node pairs end 43 to 44 mV above vcm, as the tuning sweep found at
+that end, so the bench fails on the 15 mV window.
+
+Switched load
+-------------
+
+``xschem/gmc_filter_switched_load_tb.sch`` holds two copies of the filter
+on the same sources and vtune. ``xdut`` has a fixed 0.5 pF a side and is the
+one that the bench tunes and whose operating point it checks; ``xheld``
+drives 0.5 pF a side that ideal bench switches reset to vcm and reconnect
+for the last 2.4 us of every 5 us, as the sampler does. Each copy has its
+own 100 nA ibias source. After 10 us of settling the deck records half a
+period of the 400 mVppd, 10 kHz input (ten held samples, at a 50 ns step),
+because the two sides are symmetric and the second half period mirrors the
+first. ``benches/held_samples.py`` finds each connected window on the
+connect switch's own control waveform and takes the sample the measured
+fall time plus 10 ns before the control starts to fall, so a late first
+period or a slow edge is handled. ``sampled_error_pct`` is the largest
+difference of the held samples from the fixed copy, in % of the fixed
+copy's peak in the record. The run fails when the fixed copy's peak is
+below a quarter of the input's (a dead filter) or the record holds the
+wrong number of samples.
+
+These figures come from ``signoff sim signoff/gmc_filter.toml
+switched_load --schematic`` on the sources of commit c5e81c0 (195 s of wall
+time for the six corners on 2 cores, about 55 s of CPU a corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sampled_error_pct
+     - Fixed copy's peak (mV)
+   * - tt
+     - 0.010
+     - 95.0
+   * - ss_hot
+     - 0.005
+     - 91.9
+   * - ff_cold
+     - 0.010
+     - 93.9
+   * - ss_cold
+     - 0.019
+     - 95.8
+   * - ff_hot
+     - 0.024
+     - 88.1
+   * - sf_cold
+     - 0.008
+     - 95.4
+
+The stretch row (at most 0.5 %) is met at every corner with twenty times
+room. Two weaknesses stay. A corner costs about 55 s of CPU against the
+50 s that the plan gives it, because the switch edges hold the step at
+50 ns (a 250 ns step read 0.224 % at tt against 0.010 %, and no step below
+50 ns was tried). With only 10 us of settling the record holds the fixed
+copy's first crest, 95.0 mV at tt against 92.0 mV once settled, so the
+percentage reads about 3 % low.
