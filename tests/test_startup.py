@@ -81,15 +81,34 @@ def test_missing_and_garbled_records_fail(tmp_path):
 
 # the bench on small circuits
 
-def test_wake_time_matches_the_hand_calculation(deck, tmp_path):
-    tau = 2e-3
+def woken(deck, tmp_path, tau):
     ladder = tmp_path / "ladder.spice"
-    ladder.write_text(IDEAL.read_text().replace(".param wake=0 wake_tau=1m", f".param wake=1 wake_tau={tau:g}"))
-    figures = printed(run(RUNNER, deck, tmp_path, ladder))
-    # the output follows vdd's 10 us ramp through tau, which delays it by about half the ramp
-    expected_ms = (tau * math.log(figures["startup_expected_mv"] / 5.0) + 5e-6 - 9e-6) * 1e3
-    assert figures["startup_ms"] == pytest.approx(expected_ms, abs=0.02)
+    ladder.write_text(IDEAL.read_text().replace(".param wake=0 wake_tau=1m", f".param wake=1 wake_tau={tau:.9g}"))
+    return printed(run(RUNNER, deck, tmp_path, ladder))
+
+
+def hand_ms(tau, expected_mv):
+    """The woken output leaves the 5 mV window at tau ln(expected / 5 mV); it follows vdd's 10 us ramp through
+    tau, which delays it by half the ramp, and the count starts at vdd's 90 %, 9 us into the ramp."""
+    return (tau * math.log(expected_mv / 5.0) + 5e-6 - 9e-6) * 1e3
+
+
+def test_wake_time_matches_the_hand_calculation(deck, tmp_path):
+    figures = woken(deck, tmp_path, 2e-3)
+    assert figures["startup_ms"] == pytest.approx(hand_ms(2e-3, figures["startup_expected_mv"]), abs=0.02)
     assert figures["end_output_mv"] == pytest.approx(figures["startup_expected_mv"], abs=0.5)
+
+
+# the ideal ladder's DC gain of one half times the 200 mV input
+LADDER_EXPECTED_MV = 100.0
+
+
+@pytest.mark.parametrize("settle_ms, passes", [(9.9, True), (10.1, False)])
+def test_woken_ladder_just_inside_and_just_past_the_limit(deck, tmp_path, settle_ms, passes):
+    tau = (settle_ms * 1e-3 + 4e-6) / math.log(LADDER_EXPECTED_MV / 5.0)
+    figures = woken(deck, tmp_path, tau)
+    assert figures["startup_ms"] == pytest.approx(hand_ms(tau, figures["startup_expected_mv"]), abs=0.03)
+    assert (figures["startup_ms"] <= LIMIT_MS) == passes
 
 
 def test_latched_ladder_fails_the_bench_as_a_latch(deck, tmp_path):
