@@ -9,18 +9,18 @@ of the gm-C anti-aliasing filter and its SG13G2 primitives.
 Whole run
 ---------
 
-``.ci/run`` ran in a clone of commit ac6c50d with an empty HOME, pinned to
+``.ci/run`` ran in a clone of commit 3986a7f with an empty HOME, pinned to
 two cores with ``taskset -c 0,1`` and timed with ``/usr/bin/time``, on a
-machine where ``nproc`` gives 8. It ended with exit status 0 in 803.2 s of
-wall time (13.4 minutes) and 1529 s of CPU (25.5 minutes), user plus system
+machine where ``nproc`` gives 8. It ended with exit status 0 in 1045.4 s of
+wall time (17.4 minutes) and 2005 s of CPU (33.4 minutes), user plus system
 time. Other simulations ran on other cores of the machine at the same time.
-pytest gave 759 passed and 4 xfailed in 116 s, ``signoff run
-signoff/primitives.toml`` ended in SIGNOFF PASS and ``signoff run
-signoff/gmc_filter.toml`` in SIGNOFF OPEN, with only the rows of
-``signoff/pending`` open. Its spec check took 495 s and its faults check
-78 s. The same run took 13.2 minutes on commit 6a81729, before the noise
-bench, and 24.2 minutes on commit 3c605ce, before the unit tests and the
-buffer bench were cut.
+``signoff run signoff/primitives.toml`` ended in SIGNOFF PASS and ``signoff
+run signoff/gmc_filter.toml`` in SIGNOFF OPEN, with only the rows of
+``signoff/pending`` open. Its spec check took 725 s and its faults check
+82 s. The same run took 13.4 minutes on commit ac6c50d, before the start-up
+and switched-load benches (spec check 495 s), 13.2 minutes on commit
+6a81729, before the noise bench, and 24.2 minutes on commit 3c605ce, before
+the unit tests and the buffer bench were cut.
 
 Every figure here was taken on the schematic. Extracted netlists run slower,
 so the whole run is timed again on the extracted block when the filter is
@@ -30,9 +30,10 @@ Parts
 -----
 
 Each part was timed on its own, pinned to two cores, on commit 6a81729
-unless the table names another. The unit tests take 116 s in the whole run
-on commit ac6c50d, with the tests of the noise bench, the estimate and the
-split that joined them. signoff keeps as many
+unless the table names another. The unit tests took 118 s in the whole run
+on commit 3986a7f (789 passed, 4 xfailed), with the tests of the noise,
+start-up and switched-load benches, the estimate and the split that joined
+them. signoff keeps as many
 simulations going as the process may use cores, so under ``taskset`` it runs
 two at once. Every ``signoff sim`` is on ``signoff/gmc_filter.toml`` with
 ``--schematic``.
@@ -102,9 +103,13 @@ two at once. Every ``signoff sim`` is on ``signoff/gmc_filter.toml`` with
      - ``signoff sim ... noise`` on commit 5fda089
    * - startup and switched_load at 6 corners
      - 5
-     - not built
-     - not built
-     -
+     - 3.8
+     - not taken
+     - the growth of the spec check from commit ac6c50d to 3986a7f in the
+       whole runs; alone, ``signoff sim ... startup`` took 2.3 and
+       ``switched_load`` 3.3 minutes of wall time on the sources of commit
+       c5e81c0, each while other runs shared the machine, and a
+       switched_load corner costs about 55 s of CPU against the plan's 50
    * - Faults of the filter
      - 15
      - 1.34
@@ -142,8 +147,7 @@ estimate of 10 ms a step.
 Total
 -----
 
-The parts built today take 13.4 minutes of the 50. If the parts not built
-yet take their budgets (extraction checks 5, startup and switched_load 5,
-the four remaining faults 13.7, KLayout extraction 2), the whole comes to
-about 39 minutes on the schematic, before the slowdown of extracted
-netlists.
+The parts built today take 17.4 minutes of the 50. If the parts not built
+yet take their budgets (extraction checks 5, the four remaining faults
+13.7, KLayout extraction 2), the whole comes to about 38 minutes on the
+schematic, before the slowdown of extracted netlists.
