@@ -41,7 +41,7 @@ FIGURES = {
 # the bisection and the sweep visit vtune far from the tuned point, where the common mode may drift.
 TUNED = ("gmc_filter_response_tb", "gmc_filter_thd_tb", "gmc_filter_noise_tb", "gmc_filter_startup_tb",
          "gmc_filter_switched_load_tb")
-# files that the thd and noise decks write in their run folder
+# files that the thd, noise, start-up and switched-load decks write in their run folder
 RECORD = "thd_record.txt"
 BY_DEVICE = "noise_by_device.txt"
 STARTUP = "startup.txt"
