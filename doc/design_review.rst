@@ -599,8 +599,8 @@ Before the bias cell went into the plan, a fresh review saw only the plan,
 the specification and a description of the cell. The cell it ran was an
 earlier rendering with a single 2/5 um reference device. Its runs are not
 kept in the project, so the figures below cannot be rerun from here. BC-7
-was answered by the composite reference, and BC-4 by the targets of the OTA
-note. The other rows are not fixed and stand under ``design:sizing`` in
+was answered by the composite reference, BC-4 by the targets of the OTA
+note, and BC-5 by the ports table of gmc_filter. The other rows are not fixed and stand under ``design:sizing`` in
 ``signoff/pending``.
 
 .. list-table::
@@ -653,7 +653,7 @@ note. The other rows are not fixed and stand under ``design:sizing`` in
        Benches with an ideal vcm never see it.
      - New interface requirement on the user's reference
      - Buffer vcm inside the cell, or state the sink current under the
-       ports. The bias note states it, the ports table does not yet.
+       ports. The bias note and the ports table of gmc_filter state it.
      - None in the project yet.
    * - BC-6
      - At ss_cold the dividers run at about 1.5 pA, and 1 pA of extra

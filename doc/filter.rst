@@ -454,10 +454,15 @@ These figures come from ``signoff sim signoff/gmc_filter.toml thd
      - -47.4
      - 3.1e-7
 
-The THD row (at most 1 %) is met at the six corners on the schematic, with
-the least room at ff_cold (0.595 %). The third harmonic is the largest at
-every corner. The even harmonics read -152 to -162 dB, which is the
-numerical floor of a symmetric netlist. As the plan expects, the distortion
+The THD row (at most 1 %) is met at the six corners on the matched
+schematic, with the least room at ff_cold (0.595 %). The third harmonic is
+the largest at every corner. The even harmonics read -152 to -162 dB, which
+is the numerical floor of a symmetric netlist. Mismatch leaves part of each
+side's second harmonic uncancelled, and at ff_cold some mismatch samples
+fail the 1 % row. In ``signoff sim signoff/gmc_filter.toml thd --schematic
+--corner ff_cold --samples 10`` on commit 5f00f58, one sample of ten read
+1.58 % (second harmonic -36.7 dB) and the others 0.60 to 0.95 %. The Monte
+Carlo in CI does not measure THD. As the plan expects, the distortion
 sits at the cold corners, where the tuned tails are smallest and the pairs
 run at the highest gm/ID. The sizing's fit of one OTA's DC transfer
 (``HD3 %`` in the tables of ``gmc_filter/ota.py``) gives 0.12 to 0.68 %

@@ -468,10 +468,18 @@ Ports of gmc_filter
        sampled at 200 kHz
    * - vtune
      - input
-     - tuning voltage, 0 to 1.2 V
+     - tuning voltage, 0 to 1.2 V, set at the operating supply and
+       temperature and held steady. The block holds no tuning loop, and a
+       vtune held from other conditions does not keep the edge within 1 %
+       of 30 kHz.
    * - vcm
      - input
-     - common-mode reference, 0.70 V
+     - common-mode reference, 0.70 V. Its source must sink the bias cell's
+       divider current (bias note, Circuit).
+   * - ibias
+     - input
+     - 100 nA into the bias cell's reference diode (counted in the supply
+       current on the benches)
    * - vdd
      - supply
      - 1.08 to 1.32 V
