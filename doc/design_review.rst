@@ -600,8 +600,8 @@ the specification and a description of the cell. The cell it ran was an
 earlier rendering with a single 2/5 um reference device. Its runs are not
 kept in the project, so the figures below cannot be rerun from here. BC-7
 was answered by the composite reference, BC-4 by the targets of the OTA
-note, and BC-5 by the ports table of gmc_filter. The other rows are not fixed and stand under ``design:sizing`` in
-``signoff/pending``.
+note, and BC-5 by the ports table of gmc_filter. The other rows are not
+fixed and stand under ``design:sizing`` in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
